@@ -1,0 +1,19 @@
+Readout channel dark frame
+.include supplies.spice
+.include column.spice
+
+* one high-gain frame with no photocurrent
+Vlight light 0 0
+Vgl gl_src 0 0
+
+.control
+save v(outs) v(outr) v(valid)
+tran 20n 64u 0 50n uic
+let cds = v(outs) - v(outr)
+meas tran t_read when v(valid)=0.5 rise=1
+let t_cds = t_read + 2u
+meas tran cds_v find cds at=$&t_cds
+let cds_mv = 1000*abs(cds_v)
+print cds_mv
+.endc
+.end

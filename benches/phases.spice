@@ -1,0 +1,31 @@
+* Phase table replay for decks that run more than one analysis
+
+* ngspice's d_cosim allows one analysis a session, so a deck that also runs .op and .noise replays
+* one frame of the sequencer's phase table from PWL sources: every edge 1 ns after a clock edge,
+* 2 ns long, then through the same vddd buffers as the co-simulated sequencer. With hold=1 the
+* drives stay in high-gain integration with both samples tracking, for an operating point.
+.subckt phase_drive vddd vss rst gain sr ss valid
++ params: t_frame=2.5u n_settle=30 n_int=20 gain_low=0 hold=0
+
+.param t_rst={t_frame+4u+1n}
+.param t_gain={t_frame+7u+1n}
+.param t_sr={t_frame+(7+n_settle)*1u+1n}
+.param t_ss={t_frame+(7+n_settle+n_int)*1u+1n}
+.param lv={vddd*gain_low}
+.param closed={vddd*(1-hold)}
+.param tracking={vddd*hold}
+
+* switch drives, all closed before the frame
+vrst rst_a vss pwl(0 {closed} {t_rst} {closed} {t_rst+2n} 0)
+vgain gain_a vss pwl(0 {closed} {t_gain} {closed} {t_gain+2n} {lv})
+vsr sr_a vss pwl(0 {vddd} {t_sr} {vddd} {t_sr+2n} {tracking})
+vss_drive ss_a vss pwl(0 {vddd} {t_ss} {vddd} {t_ss+2n} {tracking})
+vvalid valid_a vss pwl(0 0 {t_ss} 0 {t_ss+2n} {closed})
+
+* vddd gates, as after the sequencer
+xbuf_rst rst rst_a vddd vss sg13g2_buf_1
+xbuf_gain gain gain_a vddd vss sg13g2_buf_1
+xbuf_sr sr sr_a vddd vss sg13g2_buf_1
+xbuf_ss ss ss_a vddd vss sg13g2_buf_1
+xbuf_valid valid valid_a vddd vss sg13g2_buf_1
+.ends phase_drive

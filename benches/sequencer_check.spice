@@ -1,0 +1,162 @@
+Sequencer and level shifter check
+
+.include sequencer.spice
+
+* Supplies
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd_ls 10
+vvddd vddd 0 {vddd}
+
+* Weak supply for the sr shifter, a 0.5 uA replica bias near 2.2 V
+iweak vdd_ls vweak 0.5u
+xrep1 vweak vweak rep1 0 sg13_hv_nmos w=2u l=0.5u
+xrep2 rep1 rep1 rep2 0 sg13_hv_nmos w=2u l=0.5u
+xrep3 rep2 rep2 0 0 sg13_hv_nmos w=2u l=0.5u
+cweak vweak 0 1p
+
+* Hold reset for 2 us, then one low-gain frame and high-gain frames
+* gain_low moves in mid-frame at 20 us and 101 us, so neither frame may follow it
+vrstn rst_n 0 pwl(0 0 2u 0 2.005u {vddd})
+vgainlow gain_low 0 pwl(0 {vddd} 20u {vddd} 20.005u 0 101u 0 101.005u {vddd})
+
+xseq vddd 0 rst_n gain_low rst gain sr ss valid sequencer_bench
+
+* Level shifters, each supply pin through its own ammeter
+vi_rst vdd_ls p_rst 0
+vi_gain vdd_ls p_gain 0
+vi_sr vweak p_sr 0
+vi_ss vdd_ls p_ss 0
+vi_vddd vddd p_vddd 0
+xls_rst p_rst p_vddd 0 rst rst_hi rst_hi_b level_shifter
+xls_gain p_gain p_vddd 0 gain gain_hi gain_hi_b level_shifter
+xls_sr p_sr p_vddd 0 sr sr_hi sr_hi_b level_shifter
+xls_ss p_ss p_vddd 0 ss ss_hi ss_hi_b level_shifter
+
+* Switch gates on y, half-size dummies on y_b, channels at 1 V
+vchan chan 0 1
+xsw_rst chan rst_hi chan 0 sg13_hv_nmos w=4u l=0.45u
+xsw_gain chan gain_hi chan 0 sg13_hv_nmos w=4u l=0.45u
+xsw_sr chan sr_hi chan 0 sg13_hv_nmos w=4u l=0.45u
+xsw_ss chan ss_hi chan 0 sg13_hv_nmos w=4u l=0.45u
+xdum_rst chan rst_hi_b chan 0 sg13_hv_nmos w=2u l=0.45u
+xdum_gain chan gain_hi_b chan 0 sg13_hv_nmos w=2u l=0.45u
+xdum_sr chan sr_hi_b chan 0 sg13_hv_nmos w=2u l=0.45u
+xdum_ss chan ss_hi_b chan 0 sg13_hv_nmos w=2u l=0.45u
+
+* Wire estimates
+cw_rst rst_hi 0 3f
+cw_gain gain_hi 0 3f
+cw_sr sr_hi 0 3f
+cw_ss ss_hi 0 3f
+cw_rst_b rst_hi_b 0 3f
+cw_gain_b gain_hi_b 0 3f
+cw_sr_b sr_hi_b 0 3f
+cw_ss_b ss_hi_b 0 3f
+
+.control
+save vddd vdd_ls vweak rst gain sr ss valid rst_hi gain_hi sr_hi ss_hi
++ vi_rst#branch vi_gain#branch vi_sr#branch vi_ss#branch vi_vddd#branch
+tran 20n 130u
+
+let half = v(vddd)[0] / 2
+let half_hv = v(vdd_ls)[0] / 2
+let half_weak = v(vweak)[0] / 2
+
+* Check the reset state while rst_n is low
+meas tran reset_rst_min min v(rst) from=0 to=2u
+meas tran reset_gain_min min v(gain) from=0 to=2u
+meas tran reset_sr_min min v(sr) from=0 to=2u
+meas tran reset_ss_min min v(ss) from=0 to=2u
+meas tran reset_valid_max max v(valid) from=0 to=2u
+
+* Find the sequencer edges on vddd
+meas tran rst_fall1 when v(rst)=$&half fall=1
+meas tran rst_fall2 when v(rst)=$&half fall=2
+meas tran rst_fall3 when v(rst)=$&half fall=3
+meas tran rst_rise2 when v(rst)=$&half rise=1 td=1u
+meas tran rst_rise3 when v(rst)=$&half rise=2 td=1u
+meas tran gain_fall2 when v(gain)=$&half fall=1
+meas tran gain_fall3 when v(gain)=$&half fall=2
+meas tran gain_rise3 when v(gain)=$&half rise=1 td=1u
+meas tran gain_min_frame1 min v(gain) from=3u to=36u
+meas tran sr_fall1 when v(sr)=$&half fall=1
+meas tran sr_fall2 when v(sr)=$&half fall=2
+meas tran ss_fall1 when v(ss)=$&half fall=1
+meas tran ss_fall2 when v(ss)=$&half fall=2
+meas tran valid_rise1 when v(valid)=$&half rise=1
+meas tran valid_fall1 when v(valid)=$&half fall=1
+meas tran valid_rise2 when v(valid)=$&half rise=2
+meas tran valid_fall2 when v(valid)=$&half fall=2
+
+* Convert to clock cycles
+let frame_low_cycles = (rst_fall2 - rst_fall1) * 1e6
+let release_settle_low_cycles = (sr_fall1 - rst_fall1) * 1e6
+let integrate_low_cycles = (ss_fall1 - sr_fall1) * 1e6
+let read_low_cycles = (valid_fall1 - valid_rise1) * 1e6
+let reset_cycles = (rst_fall2 - rst_rise2) * 1e6
+let release_cycles = (gain_fall2 - rst_fall2) * 1e6
+let settle_high_cycles = (sr_fall2 - gain_fall2) * 1e6
+let integrate_high_cycles = (ss_fall2 - sr_fall2) * 1e6
+let read_high_cycles = (valid_fall2 - valid_rise2) * 1e6
+let frame_high_cycles = (rst_fall3 - rst_fall2) * 1e6
+let release_frame3_cycles = (gain_fall3 - rst_fall3) * 1e6
+let gain_to_rst_close_ns = (gain_rise3 - rst_rise3) * 1e9
+print frame_low_cycles release_settle_low_cycles integrate_low_cycles read_low_cycles
+print reset_cycles release_cycles settle_high_cycles integrate_high_cycles read_high_cycles
+print frame_high_cycles release_frame3_cycles gain_to_rst_close_ns
+
+* Measure shifter delays, 50 % of vddd to 50 % of each shifter's supply
+meas tran ls_rst_rise trig v(rst) val=$&half rise=1 td=1u targ v(rst_hi) val=$&half_hv rise=1 td=1u
+meas tran ls_rst_fall trig v(rst) val=$&half fall=1 targ v(rst_hi) val=$&half_hv fall=1
+meas tran ls_sr_rise trig v(sr) val=$&half rise=1 td=1u targ v(sr_hi) val=$&half_weak rise=1 td=1u
+meas tran ls_sr_fall trig v(sr) val=$&half fall=1 targ v(sr_hi) val=$&half_weak fall=1
+meas tran ls_ss_rise trig v(ss) val=$&half rise=1 td=1u targ v(ss_hi) val=$&half_hv rise=1 td=1u
+meas tran ls_ss_fall trig v(ss) val=$&half fall=1 targ v(ss_hi) val=$&half_hv fall=1
+meas tran ls_gain_rise trig v(gain) val=$&half rise=1 td=1u targ v(gain_hi) val=$&half_hv rise=1 td=1u
+meas tran ls_gain_fall trig v(gain) val=$&half fall=1 targ v(gain_hi) val=$&half_hv fall=1
+let ls_rst_rise_ns = ls_rst_rise * 1e9
+let ls_rst_fall_ns = ls_rst_fall * 1e9
+let ls_sr_rise_ns = ls_sr_rise * 1e9
+let ls_sr_fall_ns = ls_sr_fall * 1e9
+let ls_ss_rise_ns = ls_ss_rise * 1e9
+let ls_ss_fall_ns = ls_ss_fall * 1e9
+let ls_gain_rise_ns = ls_gain_rise * 1e9
+let ls_gain_fall_ns = ls_gain_fall * 1e9
+print ls_rst_rise_ns ls_rst_fall_ns ls_sr_rise_ns ls_sr_fall_ns
+print ls_ss_rise_ns ls_ss_fall_ns ls_gain_rise_ns ls_gain_fall_ns
+
+* Measure the slow edge, 10 % to 90 %
+let edge_low = 0.1 * v(vdd_ls)[0]
+let edge_high = 0.9 * v(vdd_ls)[0]
+meas tran rst_hi_rise trig v(rst_hi) val=$&edge_low rise=1 td=1u targ v(rst_hi) val=$&edge_high rise=1 td=1u
+let rst_hi_rise_ns = rst_hi_rise * 1e9
+print rst_hi_rise_ns
+
+* Integrate the charge from the weak supply pin per transition
+meas tran q_weak_fall integ i(vi_sr) from=73.4u to=74.4u
+meas tran q_weak_rise integ i(vi_sr) from=36.4u to=37.4u
+meas tran vweak_min min v(vweak) from=10u to=130u
+meas tran vweak_max max v(vweak) from=10u to=130u
+let q_weak_fall_fc = abs(q_weak_fall) * 1e15
+let q_weak_rise_fc = abs(q_weak_rise) * 1e15
+print q_weak_fall_fc q_weak_rise_fc
+
+* Find the worst static current over quiet windows, both states of every shifter
+let static_worst = 0
+foreach start 20e-6 34.6e-6 38e-6 50e-6 80e-6
+  let t_from = $start
+  let t_to = $start + 1.5e-6
+  foreach pin vi_rst vi_gain vi_sr vi_ss vi_vddd
+    meas tran i_pin avg i($pin) from=$&t_from to=$&t_to
+    let i_abs = abs(i_pin)
+    compose pair values $&static_worst $&i_abs
+    let static_worst = maximum(pair)
+  end
+end
+let static_worst_na = static_worst * 1e9
+print static_worst_na
+
+rusage time
+.endc
+
+.end
