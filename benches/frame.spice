@@ -7,7 +7,7 @@ Vlight light 0 pwl(0 200 97u 200 97.1u 20)
 Vgl gl_src 0 pwl(0 {vddd} 20u {vddd} 20.01u 0)
 
 .control
-save v(outs) v(outr) v(valid) v(ss) v(xch.out) v(vdd_src) v(vddd_src) i(vdd) i(vddd)
+save v(outs) v(outr) v(valid) v(ss) v(xch.out) v(xch.hr) v(vdd_src) v(vddd_src) i(vdd) i(vddd)
 tran 20n 158u 0 50n uic
 let cds = v(outs) - v(outr)
 
@@ -29,6 +29,9 @@ print low_gain_mv overload_mv high_gain_mv
 
 * CTIA output at the signal sample of the 20 pA frame
 meas tran ctia_signal_v find v(xch.out) at=$&t_ss3
+
+* held reset sample of the overloaded frame, limited by the capped sr drive
+meas tran hr_overload_v find v(xch.hr) at=$&t_over
 
 * supply power over the three frames
 let t_end = t_read3 + 3u

@@ -40,8 +40,8 @@ another run is named.
        falls toward zero.
      - high
      - hr is limited in series, not by a shunt clamp: the sr level shifter runs from vclamp,
-       one replica sr threshold above two diodes, so the sr switch stops conducting above 1.48
-       to 1.77 V.
+       one replica sr threshold above two diodes, so the sr switch stops conducting above about
+       1.5 to 1.8 V (hr_overload_v of the frame bench: 1.68 V at tt, 1.81 V at ss_cold).
      - overload row, at least 250 mV (327.5 mV worst, ss_cold), with the 20 pA frame that
        follows it in the function rows
    * - R4
@@ -76,7 +76,7 @@ another run is named.
      - medium
      - One 64 us high-gain frame takes 4.3 s of CPU on one core at tt (dark bench deck run
        alone). gain_sigma and dark_mismatch share one set of 20 samples.
-     - the whole sign-off run took 48 s on 8 cores
+     - the whole sign-off run took 48 s on 8 cores, and ``.ci/run`` on a clean clone 70 s
    * - R9
      - Both samples hold photocharge, so mismatch between the two sample paths enters the gain
        about three times.
