@@ -62,7 +62,8 @@ another run is named.
      - The level shifter's worst case lies between the locked corners, at vdd 3.6 V with vddd
        1.08 V, where it can stick.
      - medium
-     - Pull-downs 2.5 times the cross-coupled pull-ups at sf, -20 C, vdd 3.6 V, vddd 1.08 V.
+     - Pull-downs sized at about 2.5 times the cross-coupled pull-ups at sf, -20 C, vdd 3.6 V,
+       vddd 1.08 V (from a scratch deck while designing, not kept).
      - ``make design-checks CORNER=ss_cold`` with the sequencer check deck; runs at ss and sf
        with vdd 3.6 V and vddd 1.08 V were made with a scratch deck while designing and are not
        kept, so the crossing bench is pending (crossings)
