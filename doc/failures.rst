@@ -40,8 +40,8 @@ Reset-sample dummy
 ------------------
 
 With its gate driven to full vdd, the half-size dummy on hr left +32 to +73 mV on the held reset
-sample in a CDS check run while designing, because the sr switch's own gate swings only to vclamp. The sr level shifter runs from
-vclamp, so sr and sr_b both swing to the capped level.
+sample in a CDS check run while designing, because the sr switch's own gate swings only to
+vclamp. The sr level shifter runs from vclamp, so sr and sr_b both swing to the capped level.
 
 Second channel in the noise deck
 --------------------------------
