@@ -41,7 +41,7 @@ another run is named.
      - high
      - hr is limited in series, not by a shunt clamp: the sr level shifter runs from vclamp,
        one replica sr threshold above two diodes, so the sr switch stops conducting above about
-       1.5 to 1.8 V (hr_overload_v of the frame bench: 1.68 V at tt, 1.81 V at ss_cold).
+       1.5 to 1.8 V (hr_overload_v of the frame bench: 1.62 V at ff_cold to 1.81 V at ss_cold).
      - overload row, at least 250 mV (327.5 mV worst, ss_cold), with the 20 pA frame that
        follows it in the function rows
    * - R4
@@ -77,7 +77,8 @@ another run is named.
      - medium
      - One 64 us high-gain frame takes 4.3 s of CPU on one core at tt (dark bench deck run
        alone). gain_sigma and dark_mismatch share one set of 20 samples.
-     - the whole sign-off run took 48 s on 8 cores, and ``.ci/run`` on a clean clone 70 s
+     - the whole sign-off run took 48 s on 8 cores, and ``.ci/run`` on a clean clone 64 to 70 s in
+       three runs
    * - R9
      - Both samples hold photocharge, so mismatch between the two sample paths enters the gain
        about three times.

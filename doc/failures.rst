@@ -26,8 +26,8 @@ Transconductance below the plan
 -------------------------------
 
 The plan took 170 uS from 6 uA in weak inversion. The hv PMOS reaches about 20 uS/uA, so the
-pair gives 121 uS at tt (scratch operating point). The high-gain time constant CL/(beta gm) then computes to about 6.5 us, still under a fifth
-of the 30 us settle.
+pair gives 121 uS at tt (scratch operating point). The high-gain time constant CL/(beta gm)
+then computes to about 6.5 us, still under a fifth of the 30 us settle.
 
 Cascode current and power
 -------------------------

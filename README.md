@@ -52,7 +52,7 @@ ngspice has no periodic noise analysis.
 
 The model, the sequencer's self-checking bench and the OpenROAD flow are not built yet, so those
 rows stand in signoff/pending with every other open item. The whole sign-off run took 48 s on
-8 cores, and `.ci/run` on a clean clone 70 s, package installs included. One 64 us high-gain
+8 cores, and `.ci/run` on a clean clone 64 to 70 s in three runs, package installs included. One 64 us high-gain
 frame takes 4.3 s of CPU on one core (the dark bench deck at tt, run alone).
 
 ## Use
