@@ -2,10 +2,28 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
-.PHONY: all rtl frame test check design-checks clean
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-all: rtl
+# Post scripts and tests run on the project's own Python packages
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all venv rtl layout frame test check design-checks clean
+
+all: venv rtl layout
+
+# Python packages that the project imports
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Sequencer for ngspice co-simulation
 rtl: build/rtl/sequencer_cosim.vvp
@@ -14,13 +32,24 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
 
+# Drawn cores, each script in a folder of its own because Magic writes its generated cells there
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1 \
+	  || { tail -n 30 magic.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { tail -n 30 build/layout/$*/magic.log; echo "no GDS from $<"; exit 1; }
+	cp build/layout/$*/$*.gds $@
+
 # Main job: three frames under the sequencer, CDS outputs and power
 frame: all
 	signoff sim signoff/readout.toml frame --corner $(CORNER)
 
 # Measurement code
-test:
-	python3 -m pytest -q tests
+test: venv
+	$(PYTHON) -m pytest -q tests
 
 # Tests, then sign-off of every configuration, then what is still open
 check: all test

@@ -1,6 +1,7 @@
 * Channel under its sequencer, loaded by the column's next stage
 
 * The deck drives the nodes light (pA) and gain_low (0 or vddd).
+.include blocks.spice
 .include ../cells/channel.spice
 .include sequencer.spice
 .include detector.spice

@@ -1,4 +1,5 @@
 Readout channel signal and noise
+.include blocks.spice
 .include ../cells/channel.spice
 .include phases.spice
 .include detector.spice

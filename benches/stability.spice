@@ -1,4 +1,5 @@
 CTIA loop gain in the reset phase
+.include blocks.spice
 .include detector.spice
 
 * supplies and bias
