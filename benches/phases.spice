@@ -3,9 +3,10 @@
 * ngspice's d_cosim allows one analysis a session, so a deck that also runs .op and .noise replays
 * one frame of the sequencer's phase table from PWL sources: every edge 1 ns after a clock edge,
 * 2 ns long, then through the same vddd buffers as the co-simulated sequencer. With hold=1 the
-* drives stay in high-gain integration with both samples tracking, for an operating point.
+* drives stay in high-gain integration with both samples tracking, for an operating point. With
+* sr_closed=1 the reset-sample switch stays closed through the frame, so Cr loads the CTIA to the end.
 .subckt phase_drive vddd vss rst gain sr ss valid
-+ params: t_frame=2.5u n_settle=30 n_int=20 gain_low=0 hold=0
++ params: t_frame=2.5u n_settle=30 n_int=20 gain_low=0 hold=0 sr_closed=0
 
 .param t_rst={t_frame+4u+1n}
 .param t_gain={t_frame+7u+1n}
@@ -14,11 +15,12 @@
 .param lv={vddd*gain_low}
 .param closed={vddd*(1-hold)}
 .param tracking={vddd*hold}
+.param sr_tracking={vddd*max(hold, sr_closed)}
 
 * switch drives, all closed before the frame
 vrst rst_a vss pwl(0 {closed} {t_rst} {closed} {t_rst+2n} 0)
 vgain gain_a vss pwl(0 {closed} {t_gain} {closed} {t_gain+2n} {lv})
-vsr sr_a vss pwl(0 {vddd} {t_sr} {vddd} {t_sr+2n} {tracking})
+vsr sr_a vss pwl(0 {vddd} {t_sr} {vddd} {t_sr+2n} {sr_tracking})
 vss_drive ss_a vss pwl(0 {vddd} {t_ss} {vddd} {t_ss+2n} {tracking})
 vvalid valid_a vss pwl(0 0 {t_ss} 0 {t_ss+2n} {closed})
 

@@ -8,6 +8,13 @@ Xbias vdd vss iref vbpc vbn vbnc vclamp bias
 Xota vdd vss vref pd out iref vbpc vbn vbnc ota
 Xtnet pd out rst_h rst_hb gain_h gain_hb vss tnetwork
 
+* OTA to T-network join, not drawn
+* The T-network sits on the OTA, with in and out joined by two short wires at opposite ends of
+* the abutment, so the two wires see the substrate and hardly each other.
+Cjoin_in pd vss 1f
+Cjoin_out out vss 1f
+Cjoin_in_out pd out 0.005f
+
 * CDS and followers
 Xcds out sr_h sr_hb ss_h ss_hb hr hs vss cds
 Xfollow_r vdd vss hr outr iref follower

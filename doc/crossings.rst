@@ -1,0 +1,473 @@
+Crossing corners
+================
+
+Sign-off judges the channel at four corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs
+passives), ss_hot (3.0 V, 70 C, wcs) and ff_cold (3.6 V, -20 C, bcs). The specification's
+ranges (3.0 to 3.6 V, -20 to 70 C) also allow corners that cross these, where slow transistors
+meet fast passives, fast transistors run hot at low supply, or the logic supply is low while the
+analog supply is high. Each block's shortest testbench is run once at thirteen such crossings,
+outside CI, to show that no block stops working between the locked corners.
+
+Corners
+-------
+
+vddd follows vdd (1.08 V at 3.0 V, 1.2 V at 3.3 V, 1.32 V at 3.6 V), so that a low-supply
+crossing is low on both domains and a high-supply crossing takes the most power from both. The
+two shifter cases break this on purpose. At vdd 3.6 V with vddd 1.08 V the cross-coupled PMOS pair of a
+level shifter is strongest against a pull-down that is driven from the lowest logic level, and
+this is where a shifter would stick. Typical passives are used where the transistors are skewed
+(sf, fs), because the passive extremes are already crossed with ss and tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 8 8 10 40
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - vddd (V)
+     - Temp (C)
+     - Passives
+     - Case
+   * - ss_bcs_cold
+     - ss
+     - 3.0
+     - 1.08
+     - -20
+     - bcs
+     - Slow and cold against fast passives. It is also the headroom case of the CTIA output,
+       where the smallest Cfb gives the largest ramp and the folded cascode swings least.
+   * - ss_bcs_hot
+     - ss
+     - 3.0
+     - 1.08
+     - 70
+     - bcs
+     - Slow and hot against fast passives
+   * - ff_hot_low
+     - ff
+     - 3.0
+     - 1.08
+     - 70
+     - bcs
+     - Fast and hot at low supply, with the passives of ff_cold
+   * - ff_hot_high
+     - ff
+     - 3.6
+     - 1.32
+     - 70
+     - bcs
+     - Fast and hot at high supply
+   * - sf_cold_high
+     - sf
+     - 3.6
+     - 1.32
+     - -20
+     - typical
+     - Skewed process, cold end
+   * - sf_hot_low
+     - sf
+     - 3.0
+     - 1.08
+     - 70
+     - typical
+     - Skewed process, hot end
+   * - fs_cold_high
+     - fs
+     - 3.6
+     - 1.32
+     - -20
+     - typical
+     - Skewed process, cold end
+   * - fs_hot_low
+     - fs
+     - 3.0
+     - 1.08
+     - 70
+     - typical
+     - Skewed process, hot end
+   * - tt_wcs
+     - tt
+     - 3.3
+     - 1.2
+     - 27
+     - wcs
+     - Typical transistors against slow passives
+   * - tt_bcs
+     - tt
+     - 3.3
+     - 1.2
+     - 27
+     - bcs
+     - Typical transistors against fast passives
+   * - ss_cold_high
+     - ss
+     - 3.6
+     - 1.32
+     - -20
+     - wcs
+     - ss_cold at the top of the supply
+   * - ss_cold_shifter
+     - ss
+     - 3.6
+     - 1.08
+     - -20
+     - wcs
+     - Level shifters at vdd 3.6 V with vddd 1.08 V. Every other testbench runs here too, so it
+       also serves as ss_cold_high with a low logic supply.
+   * - sf_cold_shifter
+     - sf
+     - 3.6
+     - 1.08
+     - -20
+     - typical
+     - Level shifters at vdd 3.6 V with vddd 1.08 V, sf. It also serves as sf_cold_high with a
+       low logic supply.
+
+The corners and testbenches are in ``benches/crossings.toml``. It includes no limits file,
+because the locked rows would then judge these corners as well, the power row among them, which
+the specification gives at the typical corner alone.
+
+Running the crossings
+---------------------
+
+Run every testbench at every crossing with::
+
+    make crossings
+
+The target runs ``signoff sim benches/crossings.toml BENCH --corner NAME`` for each testbench and
+corner, one at a time on one core, and stops at the first run that fails. Each run keeps its
+deck, log and printed figures in ``build/crossings/BENCH.NAME``. Once ``make layout`` has built
+``build/layout/ota.gds`` and ``build/layout/tnetwork.gds``, the drawn OTA and T-network are
+extracted and simulated. Until both exist, the target adds ``--schematic`` and says so.
+check_tnetwork always runs on the schematic, because it sums the unit capacitors by their device
+names, which the extracted netlist merges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 58
+
+   * - Testbench
+     - Block
+     - Figures used here
+   * - stability
+     - OTA in the reset loop
+     - phase margin (pm_deg)
+   * - frame
+     - whole channel under its sequencer
+     - high_gain_mv, overload_mv, power_uw, CTIA output at the signal sample, held reset sample
+       of the overloaded frame
+   * - check_tnetwork
+     - T-network
+     - reset switch resistance, Cfb
+   * - check_cds
+     - CDS
+     - sr resistance (2.2 V gate, 1.3 V), ss resistance (full gate, 1.6 V)
+   * - check_follower
+     - follower
+     - smallest gain over 0.85 to 1.6 V, headroom (vdd - out at 1.6 V in)
+   * - sequencer_check
+     - sequencer and level shifters
+     - phase lengths in cycles, worst shifter delay, supply of the sr shifter, static current
+
+The bias mirror has no testbench of its own. It feeds the OTA, the followers and the sr cap in
+the stability and frame testbenches.
+
+Results
+-------
+
+Every figure below comes from one run of ``make crossings`` on the schematic, made before
+either drawn core existed. Each testbench was therefore run as ``signoff sim
+benches/crossings.toml BENCH --corner NAME --schematic -j 1 --out build/crossings/BENCH.NAME``.
+The OTA was the schematic with its estimated wire loads, and the T-network had 1.14 um units
+(Cf 10, C2 9 and C1 75 of them) with its own wire estimates.
+Every one of the 78 runs finished without an ngspice error. The operating point of check_cds
+falls back to a transient one at every crossing, as it does at tt, and its figures come from the
+sweeps and the transient that follow.
+
+Channel and OTA loop:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 14 13 12 15 14
+
+   * - Corner
+     - Phase margin (deg)
+     - High-gain CDS (mV)
+     - Overload (mV)
+     - Power (uW)
+     - CTIA at signal sample (V)
+     - hr, overload (V)
+   * - ss_bcs_cold
+     - 67.7
+     - 206.0
+     - 322.7
+     - 64.7
+     - 1.365
+     - 1.818
+   * - ss_bcs_hot
+     - 68.6
+     - 213.5
+     - 489.3
+     - 64.5
+     - 1.363
+     - 1.736
+   * - ff_hot_low
+     - 69.1
+     - 214.1
+     - 822.6
+     - 65.0
+     - 1.366
+     - 1.530
+   * - ff_hot_high
+     - 69.8
+     - 214.1
+     - 1370
+     - 78.7
+     - 1.366
+     - 1.534
+   * - sf_cold_high
+     - 68.8
+     - 192.2
+     - 957.7
+     - 78.8
+     - 1.332
+     - 1.767
+   * - sf_hot_low
+     - 69.1
+     - 194.9
+     - 588.3
+     - 64.8
+     - 1.324
+     - 1.680
+   * - fs_cold_high
+     - 69.5
+     - 193.2
+     - 1111
+     - 78.7
+     - 1.333
+     - 1.662
+   * - fs_hot_low
+     - 69.8
+     - 195.8
+     - 719.2
+     - 64.7
+     - 1.325
+     - 1.576
+   * - tt_wcs
+     - 70.2
+     - 178.2
+     - 847.1
+     - 71.7
+     - 1.294
+     - 1.670
+   * - tt_bcs
+     - 69.0
+     - 209.5
+     - 841.2
+     - 71.7
+     - 1.363
+     - 1.682
+   * - ss_cold_high
+     - 69.7
+     - 174.6
+     - 870.0
+     - 78.4
+     - 1.294
+     - 1.811
+   * - ss_cold_shifter
+     - 69.7
+     - 173.5
+     - 870.1
+     - 78.4
+     - 1.284
+     - 1.811
+   * - sf_cold_shifter
+     - 68.8
+     - 191.5
+     - 957.8
+     - 78.8
+     - 1.324
+     - 1.767
+   * - Limit
+     - at least 60
+     - 120 to 300
+     - at least 250
+     - at most 75 at tt
+     - 0.85 to 1.6
+     - about 1.5 to 1.8
+
+The phase margin and high-gain limits are the specification's (rows phase_margin and function),
+and the overload limit is the project's row of the same name. Every crossing meets them. The
+lowest margins are at ss_bcs_cold (67.7 degrees against 60) and, for the overload, also at
+ss_bcs_cold (322.7 mV against 250 mV). The specification gives supply power at the typical
+corner only. At vdd 3.6 V the column takes 78.4 to 78.8 uW, which is recorded and judges
+nothing. The CTIA window and the hr cap are design targets of the architecture. The CTIA output
+at the signal sample reaches 1.366 V at most, which leaves 0.23 V below the top of the window
+where slow transistors meet bcs passives. The held reset sample of an overloaded frame stays
+between 1.53 V (ff, 70 C) and 1.82 V (ss, -20 C).
+
+Blocks:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 11 11 10 12 9 10 10
+
+   * - Corner
+     - Follower gain
+     - Follower headroom (V)
+     - sr (kOhm)
+     - ss (kOhm)
+     - Reset switch (Ohm)
+     - Cfb (fF)
+     - Worst shifter delay (ns)
+     - sr shifter supply (V)
+   * - ss_bcs_cold
+     - 0.9989
+     - 0.62
+     - 115.6
+     - 8.92
+     - 2036
+     - 1.854
+     - 2.62
+     - 2.47
+   * - ss_bcs_hot
+     - 0.9988
+     - 0.73
+     - 40.7
+     - 13.28
+     - 2996
+     - 1.855
+     - 3.73
+     - 2.30
+   * - ff_hot_low
+     - 0.9989
+     - 0.83
+     - 6.30
+     - 9.02
+     - 2508
+     - 1.855
+     - 3.96
+     - 1.85
+   * - ff_hot_high
+     - 0.9990
+     - 1.43
+     - 6.30
+     - 4.85
+     - 1965
+     - 1.855
+     - 3.91
+     - 1.85
+   * - sf_cold_high
+     - 0.9991
+     - 1.30
+     - 39.5
+     - 3.85
+     - 1552
+     - 2.041
+     - 2.15
+     - 2.36
+   * - sf_hot_low
+     - 0.9989
+     - 0.81
+     - 21.6
+     - 11.94
+     - 2867
+     - 2.041
+     - 3.44
+     - 2.19
+   * - fs_cold_high
+     - 0.9991
+     - 1.25
+     - 9.29
+     - 3.49
+     - 1446
+     - 2.041
+     - 2.68
+     - 2.14
+   * - fs_hot_low
+     - 0.9988
+     - 0.75
+     - 8.75
+     - 9.85
+     - 2623
+     - 2.041
+     - 4.21
+     - 1.97
+   * - tt_wcs
+     - 0.9990
+     - 1.03
+     - 14.6
+     - 5.88
+     - 2010
+     - 2.228
+     - 3.01
+     - 2.17
+   * - tt_bcs
+     - 0.9990
+     - 1.03
+     - 14.6
+     - 5.88
+     - 2010
+     - 1.854
+     - 3.01
+     - 2.17
+   * - ss_cold_high
+     - 0.9991
+     - 1.22
+     - 115.6
+     - 4.04
+     - 1606
+     - 2.227
+     - 2.32
+     - 2.47
+   * - ss_cold_shifter
+     - 0.9991
+     - 1.22
+     - 115.6
+     - 4.04
+     - 1606
+     - 2.227
+     - 2.62
+     - 2.47
+   * - sf_cold_shifter
+     - 0.9991
+     - 1.30
+     - 39.5
+     - 3.85
+     - 1552
+     - 2.041
+     - 2.37
+     - 2.36
+   * - Target
+     - at least 0.9
+     -
+     -
+     -
+     - under 4000
+     -
+     -
+     -
+
+These targets are the architecture's, and the specification gives none for the blocks. The
+worst shifter delay is the largest of the rise and fall delays of the four shifters, and at
+every crossing it is the rising edge of the sr shifter, which runs from its weak 0.5 uA replica
+supply. In sequencer_check the sequencer gives exactly 34 cycles for a low-gain frame and 60 for
+a high-gain frame, 30 settle and 20 integrate cycles at every crossing. The shifters' static
+current stays under 7 nA (6.9 nA at ff_hot_high, leakage at 70 C). At both shifter cases every
+shifter flips, and the worst delay is 2.62 ns at ss_cold_shifter. The reset switch reaches
+3.0 kOhm at ss_bcs_hot. The follower's headroom is smallest where the supply is lowest and the
+PMOS threshold is highest (0.62 V at ss_bcs_cold).
+
+No block failed or missed a row at any crossing, so no case is added as a row and no block was
+changed.
+
+What was not run
+----------------
+
+- The OTA and T-network were not simulated extracted at any crossing. ``make crossings`` must be
+  run again on the finished layouts, and this page updated from it.
+- The signal (SNR, noise), linearity, dark and gain testbenches, and so the snr, cds_high_gain,
+  inl_low_gain, dark, gain_sigma and dark_mismatch rows, were not run at the crossings.
+- No mismatch samples were run at the crossings.
+- Each crossing was run once, with no sweep of vdd or temperature between its ends.
