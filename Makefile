@@ -13,7 +13,7 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 # Post scripts and tests run on the project's own Python packages
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv rtl layout frame test check design-checks crossings clean
+.PHONY: all venv rtl layout pictures frame test check design-checks crossings clean
 
 all: venv rtl layout
 
@@ -43,6 +43,13 @@ build/layout/%.gds: layout/%.tcl
 	@test -s build/layout/$*/$*.gds || { tail -n 30 build/layout/$*/magic.log; echo "no GDS from $<"; exit 1; }
 	cp build/layout/$*/$*.gds $@
 
+# Layout pictures for doc/, drawn with KLayout's Python module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+pictures: layout
+	@for cell in $(LAYOUTS); do \
+	  $(KLAYOUT_PYTHON) layout/render.py build/layout/$$cell.gds doc/$${cell}_layout.png --width 800 || exit 1; \
+	done
+
 # Main job: three frames under the sequencer, CDS outputs and power
 frame: all
 	signoff sim signoff/readout.toml frame --corner $(CORNER)
@@ -62,25 +69,20 @@ check: all test
 
 # Block checks at one corner
 design-checks: all
-	@for bench in check_tnetwork check_cds check_follower sequencer_check; do \
+	@for bench in check_tnetwork coupling check_cds check_follower sequencer_check; do \
 	  signoff sim benches/design.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
 # Block benches at every crossing corner, one run each, kept under build/crossings
-# The drawn OTA and T-network are simulated once make layout has built both, the schematics until then.
-# check_tnetwork always runs on the schematic, because it sums the unit capacitors by device name
-# and extraction merges them.
+# The OTA and the T-network are simulated as extracted from their layouts.
 crossings: rtl layout
-	@if [ -f build/layout/ota.gds ] && [ -f build/layout/tnetwork.gds ]; then netlists=; \
-	else netlists=--schematic; echo "== no drawn OTA and T-network yet, running on the schematic"; fi; \
-	corners=$$(sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p;}' benches/crossings.toml); \
+	@corners=$$(sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p;}' benches/crossings.toml); \
 	benches=$$(sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p;}' benches/crossings.toml); \
 	mkdir -p build/crossings; \
 	for corner in $$corners; do \
 	  for bench in $$benches; do \
-	    case $$bench in check_tnetwork) flags=--schematic;; *) flags=$$netlists;; esac; \
-	    echo "== $$bench at $$corner $$flags"; \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner $$flags -j 1 \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 \
 	      --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.txt 2>&1; \
 	    status=$$?; \
 	    cat build/crossings/$$bench.$$corner.txt; \

@@ -24,9 +24,14 @@ Rdc_in xch.out pd {noise_op > 0.5 ? 1e12 : 1e30} noisy=0
 Rdc_t xch.out xch.xtnet.t {noise_op > 0.5 ? 1e12 : 1e30} noisy=0
 Inoise 0 pd dc 0 ac 1
 
+* start the operating point search of the integrator at its reference level
+.nodeset v(pd)=0.9 v(xch.out)=0.9 v(xch.xtnet.t)=0.9
+
 .control
 * operating point, checked by the post script
-option gmin=1e-15
+* With the extracted OTA at ff and 70 C, every stepping method failed from the default start and
+* 100 iterations, and the transient fallback railed the open integrator.
+option gmin=1e-15 itl1=1000
 op
 let op_out_v = v(xch.out)
 let op_in_v = v(pd)

@@ -13,6 +13,12 @@ Rclose close_src close 1k
 Xbias vdd 0 iref vbpc vbn vbnc vclamp bias
 Xota vdd 0 vref inn out iref vbpc vbn vbnc ota
 Xtnet pd out rst_h rst_hb gain_h gain_hb 0 tnetwork
+
+* undrawn OTA to T-network join, as estimated in the channel
+Cjoin_in inn 0 1f
+Cjoin_out out 0 1f
+Cjoin_in_out inn out 0.005f
+
 Xcds out sr_h sr_hb ss_h ss_hb hr hs 0 cds
 Xfollow_r vdd 0 hr outr iref follower
 Xfollow_s vdd 0 hs outs iref follower

@@ -76,3 +76,98 @@ Co-simulated outputs at time zero
 The co-simulated outputs read 0 at the operating point and for about 2 ns after it, which opened
 every switch at t = 0. The sequencer include holds the reset state for the first 20 ns through
 XSPICE gates.
+
+Layout of the T-network
+-----------------------
+
+The entries below come from building ``layout/tnetwork.tcl`` and from ``signoff extract
+signoff/tnetwork.toml tnetwork`` and ``signoff sim signoff/tnetwork.toml coupling --corner tt``
+while it was drawn. Figures of versions that were replaced come from those runs and are not
+kept.
+
+First generator call. In a batch script the first ``magic::gencell_create`` after ``load``
+returned no instance ("Box tool must be present"). Both layout scripts now set ``box values 0 0
+0 0`` after ``load``.
+
+Reset switch coupling. The first extraction gave 0.139 fF from in to out, over the 0.1 fF of the
+in_out_coupling row. The generator's full-width drain and source metal alone coupled 0.121 fF,
+and Metal3 strap pads facing each other across the switch added more. With ``diffcov 30 viasrc
+30 viadrn 30`` the device alone gives 0.042 fF (a scratch extraction of the switch), and in and
+out now meet only end to end on Metal2 straps: 0.0528 fF in all.
+
+Area rules after the smaller contacts. One contact a side left Metal1 pads of 0.081 and
+0.063 um2 (M1.d), unused north gate pads of 0.067 um2 (M2.d) and 0.3 um via pads under M2.d
+and M3.d. The pads were grown, and the via stacks use 0.4 um pads. ``topc 0``, tried to drop
+the north gate contact, changed the cell's FIXED_BBOX, so the abutted guard rings no longer
+coincided (Cnt.b) and the poly end broke pSD.j and pSD.j1. It was reverted.
+
+Unit counts. The TopMetal1 sheet adds 0.24 fF to each Cf unit, 0.25 fF to each C2 unit and
+0.35 fF to each C1 unit. The first array (Cf 10, C2 9, C1 102) extracted to a Cfb of 1.87 fF
+with 0.139 fF of in-to-out coupling, which would have fallen to about 1.78 fF once the coupling
+was mended, 7% under the planned 1.915 fF. C2 now has 10 units, and Cfb is 1.965 fF extracted
+at tt against 1.776 fF on the schematic. C1 is the rest of the 11 x 11 core (101 units, 219 fF
+drawn, 257 fF on t with the sheet) instead of the specification's 150 fF, because Cf and C2
+rows need C1 units on all four sides and a square core.
+
+Layout of the OTA
+-----------------
+
+The entries below come from building ``layout/ota.tcl`` and from ``signoff run
+signoff/ota.toml --only drc,lvs`` and ``signoff extract signoff/ota.toml ota`` while it was
+drawn.
+
+Gate bar against full strips. A probe of the tail (hv PMOS w 4 l 4 nf 4 m 3, ``conn_gates 1``)
+failed the kit's deck with 30 M2.b errors, because with vias over the full strip the Metal2
+strips end 0.105 um from the gate bar. Every device with joined gates now has ``viasrc 80
+viadrn 80``.
+
+Shared rings of unlike cells. The first full layout passed LVS but failed DRC with CntB.a1 (69),
+CntB.b (62), CntB.b2 (162) and CntB.h1 (138) where the sinks abutted the NMOS cascode units and
+the tail abutted the mirror and PMOS cascodes. Overlapping rings of cells of different sizes put
+their contact rows out of step, and the contacts merged into bars. Rings of unlike cells are now
+0.6 um apart and joined in Metal1. Identical cells still share rings, because their contacts
+coincide. A ring join that overlapped one ring by only 0.04 um then failed M1.a and was moved to
+where both rings run side by side.
+
+Fold nodes larger than estimated. The first clean layout had 38.7 fF of wiring on fold1 and
+34.6 fF on fold2, against the schematic's 5 fF estimates. Of that, 18.0 and 17.0 fF went to
+tail, and 4.9 fF lay between fold1 and fold2, from the pair's full-length Metal2 strips and the
+two fold trunks running 0.4 um apart for 27 um. The pair's vias now cover 55% of each strip
+(fold to tail 14.2 and 13.1 fF) and the fold2 trunk runs 1.3 um from fold1 (2.6 fF between
+them). The extracted phase margin is 68.1 degrees at worst (``signoff run signoff/ota.toml``).
+
+Cost of the matching. Splitting the cascodes into A B B A units lowered the loop gain at 1 Hz
+from 91.40 to 90.98 dB on the schematic, and the four pair dummies lowered the phase margin at tt
+from 69.86 to 69.21 degrees (``signoff sim signoff/ota.toml stability --corner tt --schematic``,
+one change at a time). Both are kept, because the gain still meets 90 dB and A0 beta stays above
+40.
+
+Noise operating point with the extracted OTA
+--------------------------------------------
+
+With both cores extracted, the signal bench at ff and 70 C failed its operating point check
+(out 3.6 V, in 0.27 V), which voided reset_sample_hold in ``signoff run
+signoff/readout.toml``. Every stepping method failed from the default start within 100
+iterations, and ngspice's transient fallback railed the open integrator. The noise deck now
+starts the search with pd, out and t at 0.9 V (``.nodeset``) and allows 1,000 iterations. Either
+change alone still failed in a copy of that run's deck.
+
+Planted reset-switch fault on the extracted core
+------------------------------------------------
+
+The fault long_reset_switch lengthened XMRST in cells/tnetwork.spice. Once readout.toml gave the
+T-network its layout key, the extracted netlist was simulated instead and the fault was no
+longer caught ("no item of spec:phase_margin went from pass to fail"). The same slip is now
+planted in both the layout script and the schematic, so that LVS still matches.
+
+Crossings
+---------
+
+The first crossing configuration included signoff/readout.limits.toml. Under ``--corner``,
+``signoff sim`` judges every row at the named corner in place of the row's own, so the power
+row, which the specification gives at tt alone, missed at ff_hot_high (78.74 uW against 75 uW)
+and ``make crossings`` stopped there. benches/crossings.toml now stands alone.
+
+check_tnetwork summed the unit capacitors by device name, which failed on the extracted
+T-network ("no such device or model name c.xcouple.xcf_1.c1" and 94 more). It now measures the
+capacitance at in by an AC run, and the coupling bench gives Cf, Cfb and the couplings.
