@@ -23,6 +23,7 @@ XFS_AC vdd 0 hs_ac outs_ac vb follower
 XH in_h vlow vdd vlow vdd hr_h hs_h 0 cds
 VIN_H in_h 0 1.0
 VHR_H hr_h 0 1.0 ac 1
+VHS_H hs_h 0 1.0
 XFR_H vdd 0 hr_h outr_h vb follower
 XFS_H vdd 0 hs_h outs_h vb follower
 

@@ -135,13 +135,11 @@ Run every testbench at every crossing with::
 
     make crossings
 
-The target runs ``signoff sim benches/crossings.toml BENCH --corner NAME`` for each testbench and
-corner, one at a time on one core, and stops at the first run that fails. Each run keeps its
-deck, log and printed figures in ``build/crossings/BENCH.NAME``. Once ``make layout`` has built
-``build/layout/ota.gds`` and ``build/layout/tnetwork.gds``, the drawn OTA and T-network are
-extracted and simulated. Until both exist, the target adds ``--schematic`` and says so.
-check_tnetwork always runs on the schematic, because it sums the unit capacitors by their device
-names, which the extracted netlist merges.
+The target builds the layouts, then runs ``signoff sim benches/crossings.toml BENCH --corner
+NAME`` for each testbench and corner, one at a time on one core, and stops at the first run that
+fails. The OTA and the T-network are simulated as extracted from their layouts, and the other
+blocks as schematics. Each run keeps its deck, log and printed figures in
+``build/crossings/BENCH.NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +157,10 @@ names, which the extracted netlist merges.
        of the overloaded frame
    * - check_tnetwork
      - T-network
-     - reset switch resistance, Cfb
+     - reset switch resistance
+   * - coupling
+     - T-network
+     - Cfb, direct in-to-out capacitance
    * - check_cds
      - CDS
      - sr resistance (2.2 V gate, 1.3 V), ss resistance (full gate, 1.6 V)
@@ -176,14 +177,13 @@ the stability and frame testbenches.
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on the schematic, made before
-either drawn core existed. Each testbench was therefore run as ``signoff sim
-benches/crossings.toml BENCH --corner NAME --schematic -j 1 --out build/crossings/BENCH.NAME``.
-The OTA was the schematic with its estimated wire loads, and the T-network had 1.14 um units
-(Cf 10, C2 9 and C1 75 of them) with its own wire estimates.
-Every one of the 78 runs finished without an ngspice error. The operating point of check_cds
-falls back to a transient one at every crossing, as it does at tt, and its figures come from the
-sweeps and the transient that follow.
+Every figure below comes from one run of ``make crossings`` with the OTA and the T-network
+extracted (Cf 10, C2 10 and C1 101 units of 1.15 um). All 91 runs finished without an ngspice
+error. In that run the operating point of check_cds fell back to a transient one at every
+crossing, because one of its open hold nodes had no DC path. The deck now holds that node at
+1 V, which moved its sampling steps at tt by at most 0.07 mV, its held overload levels by at
+most 0.3 mV, and its resistances, which come from DC sweeps, not at all (``signoff sim
+benches/design.toml check_cds --corner tt`` before and after).
 
 Channel and OTA loop:
 
@@ -199,95 +199,95 @@ Channel and OTA loop:
      - CTIA at signal sample (V)
      - hr, overload (V)
    * - ss_bcs_cold
-     - 67.7
-     - 206.0
-     - 322.7
+     - 67.5
+     - 216.8
+     - 322.8
      - 64.7
-     - 1.365
+     - 1.360
      - 1.818
    * - ss_bcs_hot
-     - 68.6
-     - 213.5
-     - 489.3
+     - 68.4
+     - 220.9
+     - 489.6
      - 64.5
-     - 1.363
-     - 1.736
+     - 1.347
+     - 1.735
    * - ff_hot_low
-     - 69.1
-     - 214.1
-     - 822.6
+     - 69.0
+     - 222.1
+     - 822.9
      - 65.0
-     - 1.366
-     - 1.530
+     - 1.350
+     - 1.529
    * - ff_hot_high
-     - 69.8
-     - 214.1
-     - 1370
+     - 69.7
+     - 222.0
+     - 1371
      - 78.7
-     - 1.366
+     - 1.345
      - 1.534
    * - sf_cold_high
      - 68.8
-     - 192.2
-     - 957.7
+     - 197.8
+     - 957.6
      - 78.8
-     - 1.332
+     - 1.313
      - 1.767
    * - sf_hot_low
-     - 69.1
-     - 194.9
-     - 588.3
+     - 69.0
+     - 202.5
+     - 588.5
      - 64.8
-     - 1.324
+     - 1.311
      - 1.680
    * - fs_cold_high
-     - 69.5
-     - 193.2
+     - 69.4
+     - 198.7
      - 1111
      - 78.7
-     - 1.333
+     - 1.313
      - 1.662
    * - fs_hot_low
-     - 69.8
-     - 195.8
-     - 719.2
+     - 69.7
+     - 203.2
+     - 719.5
      - 64.7
-     - 1.325
+     - 1.310
      - 1.576
    * - tt_wcs
-     - 70.2
-     - 178.2
-     - 847.1
+     - 70.1
+     - 184.5
+     - 847.0
      - 71.7
-     - 1.294
-     - 1.670
+     - 1.278
+     - 1.671
    * - tt_bcs
-     - 69.0
-     - 209.5
-     - 841.2
+     - 68.8
+     - 216.1
+     - 841.4
      - 71.7
-     - 1.363
+     - 1.344
      - 1.682
    * - ss_cold_high
-     - 69.7
-     - 174.6
-     - 870.0
+     - 69.5
+     - 185.0
+     - 869.8
      - 78.4
-     - 1.294
-     - 1.811
+     - 1.286
+     - 1.812
    * - ss_cold_shifter
-     - 69.7
-     - 173.5
-     - 870.1
+     - 69.5
+     - 183.8
+     - 869.8
      - 78.4
-     - 1.284
-     - 1.811
+     - 1.281
+     - 1.812
    * - sf_cold_shifter
      - 68.8
-     - 191.5
-     - 957.8
+     - 197.1
+     - 957.6
      - 78.8
-     - 1.324
+     - 1.309
      - 1.767
    * - Limit
      - at least 60
@@ -299,13 +299,13 @@ Channel and OTA loop:
 
 The phase margin and high-gain limits are the specification's (rows phase_margin and function),
 and the overload limit is the project's row of the same name. Every crossing meets them. The
-lowest margins are at ss_bcs_cold (67.7 degrees against 60) and, for the overload, also at
-ss_bcs_cold (322.7 mV against 250 mV). The specification gives supply power at the typical
-corner only. At vdd 3.6 V the column takes 78.4 to 78.8 uW, which is recorded and judges
-nothing. The CTIA window and the hr cap are design targets of the architecture. The CTIA output
-at the signal sample reaches 1.366 V at most, which leaves 0.23 V below the top of the window
-where slow transistors meet bcs passives. The held reset sample of an overloaded frame stays
-between 1.53 V (ff, 70 C) and 1.82 V (ss, -20 C).
+lowest margin is at ss_bcs_cold (67.5 degrees against 60), and so is the lowest overload output
+(322.8 mV against 250 mV). The specification gives supply power at the typical corner only. At
+vdd 3.6 V the column takes 78.4 to 78.8 uW, which is recorded and judges nothing. The CTIA window
+and the hr cap are design targets of the architecture. The CTIA output at the signal sample
+reaches 1.360 V at most, which leaves 0.24 V below the top of the window where slow transistors
+meet bcs passives. The held reset sample of an overloaded frame stays between 1.53 V (ff, 70 C)
+and 1.82 V (ss, -20 C).
 
 Blocks:
 
@@ -328,7 +328,7 @@ Blocks:
      - 115.6
      - 8.92
      - 2036
-     - 1.854
+     - 1.801
      - 2.62
      - 2.47
    * - ss_bcs_hot
@@ -337,7 +337,7 @@ Blocks:
      - 40.7
      - 13.28
      - 2996
-     - 1.855
+     - 1.802
      - 3.73
      - 2.30
    * - ff_hot_low
@@ -346,7 +346,7 @@ Blocks:
      - 6.30
      - 9.02
      - 2508
-     - 1.855
+     - 1.802
      - 3.96
      - 1.85
    * - ff_hot_high
@@ -355,7 +355,7 @@ Blocks:
      - 6.30
      - 4.85
      - 1965
-     - 1.855
+     - 1.802
      - 3.91
      - 1.85
    * - sf_cold_high
@@ -364,7 +364,7 @@ Blocks:
      - 39.5
      - 3.85
      - 1552
-     - 2.041
+     - 1.965
      - 2.15
      - 2.36
    * - sf_hot_low
@@ -373,7 +373,7 @@ Blocks:
      - 21.6
      - 11.94
      - 2867
-     - 2.041
+     - 1.966
      - 3.44
      - 2.19
    * - fs_cold_high
@@ -382,16 +382,16 @@ Blocks:
      - 9.29
      - 3.49
      - 1446
-     - 2.041
+     - 1.965
      - 2.68
      - 2.14
    * - fs_hot_low
      - 0.9988
      - 0.75
-     - 8.75
+     - 8.74
      - 9.85
      - 2623
-     - 2.041
+     - 1.966
      - 4.21
      - 1.97
    * - tt_wcs
@@ -400,7 +400,7 @@ Blocks:
      - 14.6
      - 5.88
      - 2010
-     - 2.228
+     - 2.129
      - 3.01
      - 2.17
    * - tt_bcs
@@ -409,7 +409,7 @@ Blocks:
      - 14.6
      - 5.88
      - 2010
-     - 1.854
+     - 1.802
      - 3.01
      - 2.17
    * - ss_cold_high
@@ -418,7 +418,7 @@ Blocks:
      - 115.6
      - 4.04
      - 1606
-     - 2.227
+     - 2.129
      - 2.32
      - 2.47
    * - ss_cold_shifter
@@ -427,7 +427,7 @@ Blocks:
      - 115.6
      - 4.04
      - 1606
-     - 2.227
+     - 2.129
      - 2.62
      - 2.47
    * - sf_cold_shifter
@@ -436,7 +436,7 @@ Blocks:
      - 39.5
      - 3.85
      - 1552
-     - 2.041
+     - 1.965
      - 2.37
      - 2.36
    * - Target
@@ -449,24 +449,25 @@ Blocks:
      -
      -
 
-These targets are the architecture's, and the specification gives none for the blocks. The
-worst shifter delay is the largest of the rise and fall delays of the four shifters, and at
+These targets are the architecture's, and the specification gives none for the blocks. Cfb is
+the extracted high-gain feedback capacitance of the coupling bench, and the direct in-to-out
+capacitance is 0.0528 fF at every crossing (the project's row in_out_coupling allows 0.1 fF).
+The worst shifter delay is the largest of the rise and fall delays of the four shifters, and at
 every crossing it is the rising edge of the sr shifter, which runs from its weak 0.5 uA replica
 supply. In sequencer_check the sequencer gives exactly 34 cycles for a low-gain frame and 60 for
-a high-gain frame, 30 settle and 20 integrate cycles at every crossing. The shifters' static
-current stays under 7 nA (6.9 nA at ff_hot_high, leakage at 70 C). At both shifter cases every
-shifter flips, and the worst delay is 2.62 ns at ss_cold_shifter. The reset switch reaches
-3.0 kOhm at ss_bcs_hot. The follower's headroom is smallest where the supply is lowest and the
-PMOS threshold is highest (0.62 V at ss_bcs_cold).
+a high-gain frame, with 4 reset, 3 gain-release, 30 settle, 20 integrate and 3 read cycles, at
+every crossing. The shifters' static current stays under 7 nA (6.9 nA at ff_hot_high, leakage
+at 70 C). At both shifter cases every shifter flips, and the worst delay is 2.62 ns at
+ss_cold_shifter. The reset switch reaches 3.0 kOhm at ss_bcs_hot. The follower's headroom is
+smallest where the supply is lowest and the PMOS threshold is highest (0.62 V at ss_bcs_cold).
 
 No block failed or missed a row at any crossing, so no case is added as a row and no block was
-changed.
+changed. An earlier run of the same crossings on the schematics, before the cores were drawn,
+gave the same verdict.
 
 What was not run
 ----------------
 
-- The OTA and T-network were not simulated extracted at any crossing. ``make crossings`` must be
-  run again on the finished layouts, and this page updated from it.
 - The signal (SNR, noise), linearity, dark and gain testbenches, and so the snr, cds_high_gain,
   inl_low_gain, dark, gain_sigma and dark_mismatch rows, were not run at the crossings.
 - No mismatch samples were run at the crossings.

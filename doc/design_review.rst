@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan of the channel was reviewed against the specification before design work, by working
-concrete cases through it by hand. The table keeps each failing case, its fix and what covers it
-now. Figures are from the schematic, in the run ``signoff run signoff/readout.toml`` unless
-another run is named.
+concrete cases through it by hand, and again after the first cut, before the cores were drawn
+(R11 to R18). The table keeps each failing case, its fix and what covers it now. Figures come
+from ``signoff run signoff/readout.toml`` with the OTA and the T-network extracted, unless another
+run is named.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,8 @@ another run is named.
        with Cfb under 100 Hz), lowers gmin to 1e-15, and then runs the transient after
        ``alterparam``. The post script refuses an operating point with out outside 0.85 to
        1.6 V or in more than 1 mV from vref.
-     - signal bench at every corner (out 0.902 V, in 0.03 mV from vref at tt);
+     - signal bench at every corner (out 0.902 V, in 0.03 mV from vref at tt). With the
+       extracted OTA the search needs a start at 0.9 V on pd, out and t (doc/failures.rst).
        ``tests/test_signal.py`` and ``tests/test_operating_point.py``, where an operating point
        outside the window fails
    * - R2
@@ -33,7 +35,7 @@ another run is named.
      - high
      - Transients are noiseless. The detector's shot noise enters only the estimate, as
        2q(Iph+Idark) through the simulated transimpedance from pd to outs with the CDS weight.
-     - gain_sigma row (0.46%); ``tests/test_cds_noise.py``, white current noise through an ideal
+     - gain_sigma row (0.29%); ``tests/test_cds_noise.py``, white current noise through an ideal
        integrator gives q I Ts / Cfb^2 within 1%
    * - R3
      - An overloaded high-gain frame reads as dark, because both samples clip and outs - outr
@@ -41,50 +43,55 @@ another run is named.
      - high
      - hr is limited in series, not by a shunt clamp: the sr level shifter runs from vclamp,
        one replica sr threshold above two diodes, so the sr switch stops conducting above about
-       1.5 to 1.8 V (hr_overload_v of the frame bench: 1.62 V at ff_cold to 1.81 V at ss_cold).
-     - overload row, at least 250 mV (327.5 mV worst, ss_cold), with the 20 pA frame that
-       follows it in the function rows
+       1.5 to 1.8 V (hr_overload_v of the frame bench: 1.53 V at ff_hot_low to 1.82 V at
+       ss_bcs_cold in ``make crossings``).
+     - overload row, at least 250 mV (327.3 mV worst, ss_cold), with the 20 pA frame that
+       follows it in the function rows; 322.8 mV at ss_bcs_cold in ``make crossings``
    * - R4
      - One cycle of gain release is too short: the pedestal then grows to 2 to 3.4 q/Cf and
        pushes the signal sample past the top of the window.
      - medium
      - Three cycles of gain release and 30 of settle in the sequencer, and a half-size dummy on
        the reset switch.
-     - frame bench prints the CTIA output at the signal sample (1.33 V at tt); the crossing of
-       ss with bcs passives at 3.0 V is not run yet (pending: crossings)
+     - frame bench prints the CTIA output at the signal sample; the crossing ss_bcs_cold of
+       ``make crossings`` (slow transistors, bcs passives, 3.0 V) gives 1.360 V, 0.24 V under the
+       top of the window
    * - R5
      - The reset-phase phase margin sits at the 60 degree row with an 8 kOhm reset switch.
      - medium
      - Reset switch of 2.0 kOhm at ss_cold (1u/0.45u); OTA fold and mirror poles raised.
-     - phase_margin row at every corner (68.6 degrees worst, ff_cold); planted fault
-       long_reset_switch (40 degrees, caught)
+     - phase_margin row at every corner (68.6 degrees worst, ff_cold), and 68.1 degrees in
+       ``signoff run signoff/ota.toml``; planted fault long_reset_switch, the switch drawn
+       4.5 um long in the layout and the schematic (40.0 degrees at ss_hot, caught)
    * - R6
      - The level shifter's worst case lies between the locked corners, at vdd 3.6 V with vddd
        1.08 V, where it can stick.
      - medium
      - Pull-downs sized at about 2.5 times the cross-coupled pull-ups at sf, -20 C, vdd 3.6 V,
-       vddd 1.08 V (from a scratch deck while designing, not kept).
-     - ``make design-checks CORNER=ss_cold`` with the sequencer check deck; runs at ss and sf
-       with vdd 3.6 V and vddd 1.08 V were made with a scratch deck while designing and are not
-       kept, so the crossing bench is pending (crossings)
+       vddd 1.08 V (the ratio comes from a scratch deck while designing, not kept).
+     - crossings ss_cold_shifter and sf_cold_shifter of ``make crossings`` (vdd 3.6 V, vddd
+       1.08 V, -20 C): every shifter flips, worst delay 2.62 ns
    * - R7
      - The dark budget left out the follower pair, whose offset can reach 27 mV at 3 sigma.
      - medium
      - Follower 10 um2 and source 16 um2 of gate.
-     - dark_mismatch row, 20 samples at 70 C (5.8 mV worst)
+     - dark_mismatch row, 20 samples at 70 C (7.1 mV worst)
    * - R8
      - The CPU budget did not close at 2 minutes a frame.
      - medium
-     - One 64 us high-gain frame takes 4.3 s of CPU on one core at tt (dark bench deck run
-       alone). gain_sigma and dark_mismatch share one set of 20 samples.
-     - the whole sign-off run took 48 s on 8 cores, and ``.ci/run`` on a clean clone 64 to 70 s in
-       three runs
+     - One 64 us high-gain frame takes about 10 s on one core at tt with both cores extracted
+       (``signoff sim signoff/readout.toml dark --corner tt -j 1``). gain_sigma and
+       dark_mismatch share one set of 20 samples.
+     - ``signoff run`` of readout.toml, ota.toml and tnetwork.toml, one after the other with
+       ``-j 6`` on 8 cores, took 1 min 49 s in all; ``make crossings`` (91 runs) took 9 min on
+       one core
    * - R9
      - Both samples hold photocharge, so mismatch between the two sample paths enters the gain
        about three times.
      - low
      - Budget corrected to about 0.8% against 2%.
-     - gain_sigma row (0.46%)
+     - gain_sigma row on the extracted T-network (0.29%; 0.34% on the schematic in
+       ``signoff sim signoff/readout.toml gain --schematic``)
    * - R10
      - A shunt clamp on hr that sinks the overload current at 1.5 V still draws nA at 1.3 V,
        where the normal 20 pA reset sample sits, and droops it by tens of mV over the hold, so
@@ -94,3 +101,68 @@ another run is named.
        loads hr while it holds.
      - reset_sample_hold row, hr change over the 20 us hold at 20 pA, ff and 70 C, at most 1 mV
        (0.003 mV)
+   * - R11
+     - Two neighbouring MIM units with bottom plates on in and out couple 0.48 fF, a quarter of
+       Cfb, and in and out wiring side by side couples as much.
+     - high
+     - Cf and C2 units in separate rows with C1 rows between, in leaving west and out east on
+       Metal4 spines, and in and out meeting only end to end across the reset switch. The
+       extracted OTA keeps inn about 14 um from out.
+     - row in_out_coupling of ``signoff run signoff/tnetwork.toml`` (0.0528 fF against 0.1 fF,
+       0.046 fF of it the reset switch); planted layout fault c2_beside_cf, a C2 unit moved under
+       a Cf unit (0.535 fF, caught); the extracted OTA netlist has no inn-to-out element
+   * - R12
+     - The planned layout fails DRC and LVS: 1.14 um units break MIM.f, small units get no
+       TopVia1 with the default cap_surround, a vss dummy at core pitch breaks TM1.b, and a
+       1.14 um schematic differs from 1.15 um units by 1.76%.
+     - high
+     - 1.15 um units in schematic and layout, ``cap_surround 0``, and a ring of vss dummies
+       3.28 um from the core.
+     - DRC and LVS of ``signoff run signoff/tnetwork.toml`` (both pass)
+   * - R13
+     - ``make check`` fails on a fresh machine, because pytest and numpy came only from
+       .ci/run.
+     - medium
+     - The Makefile makes build/venv from requirements.txt and puts it first on PATH for the
+       tests and the post scripts.
+     - ``make check`` from .ci/run on a clean clone with an empty HOME
+   * - R14
+     - When sr opens, Cr leaves the CTIA load and the ramp's lag shrinks, which adds a few mV
+       that grow with integration time, so the output is not quite proportional to n_int.
+     - low
+     - The term is kept and measured, for the model to carry. ``signoff sim benches/design.toml
+       sr_step --corner tt,ss_cold,ss_hot,ff_cold`` with both cores extracted gives 6.3, 5.4,
+       6.6 and 6.0 mV (3.2, 2.9, 3.5 and 2.7% of the CDS output) after 20 us, and 1.9 mV at tt
+       5 us after sr opens.
+     - sr_step bench; the model row, which is not built yet (pending: model)
+   * - R15
+     - signoff refuses a dark output under 1 mV as a figure without its unit prefix.
+     - low
+     - The dark and gain benches declare cds_mv and dark_mv as printed.
+     - dark row (0.60 mV at its least) and dark_mismatch row (0.17 mV at its least)
+   * - R16
+     - The TopMetal1 sheet couples t to every bottom plate by 0.2 to 0.5 fF a unit, which moves
+       Cfb by 8% or more.
+     - medium
+     - A first array was extracted before the counts were fixed, C2 went from 9 to 10 units,
+       and every Cf and C2 unit has active neighbours on all four sides.
+     - coupling bench of ``signoff run signoff/tnetwork.toml``: t to in 24.09 fF, t to out
+       24.21 fF, t to vss 256.8 fF, Cfb 1.965 fF at tt (1.776 fF on the schematic); README
+       gives schematic and extracted figures side by side
+   * - R17
+     - Once the blocks lose their wire estimates, the join between the OTA and the T-network is
+       neither estimated nor extracted, and the reset switch couples in to out by itself.
+     - medium
+     - Pins face each other at opposite ends of the abutment (in west, out east), the join is
+       estimated in cells/channel.spice and benches/stability.spice (1 fF on each wire,
+       0.005 fF between them), and the reset switch has its own line in the coupling figure.
+     - every row of ``signoff run signoff/readout.toml`` carries the join estimate; the reset
+       switch alone couples 0.046 fF (a scratch extraction of the switch, not kept)
+   * - R18
+     - If extraction merges parallel MIM units into one device with m, they share one mismatch
+       draw and a mismatch run overstates the MIM part of the gain sigma about three times.
+     - low
+     - No fix needed here: the extracted T-network keeps every unit as its own instance, and a
+       scratch run of the coupling bench with the mismatch libraries at three seeds moved Cfb
+       by about 0.5% (not kept).
+     - gain_sigma row on the extracted T-network (0.29%) beside the schematic (0.34%)

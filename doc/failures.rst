@@ -171,3 +171,7 @@ and ``make crossings`` stopped there. benches/crossings.toml now stands alone.
 check_tnetwork summed the unit capacitors by device name, which failed on the extracted
 T-network ("no such device or model name c.xcouple.xcf_1.c1" and 94 more). It now measures the
 capacitance at in by an AC run, and the coupling bench gives Cf, Cfb and the couplings.
+
+The CDS check left the signal hold node of its hold-capacitance copy open on both sides, so its
+operating point had no solution and fell back to a transient one at every corner. That node is
+now held at 1 V.

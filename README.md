@@ -1,18 +1,18 @@
 # mazelight-readout
 
 A column readout channel for a low-light CMOS image sensor on IHP SG13G2. A capacitive
-transimpedance amplifier (CTIA) with T-network feedback (Cf 20 fF, C2 18 fF, C1 150 fF, so
-Cfb is about 2 fF) holds the photodiode at 0.9 V and integrates its current, and a two-capacitor
-correlated double sampler (CDS) stores the ramp at two instants 20 us apart. Two PMOS source
-followers drive the held samples to the column's next stage, which reads outs - outr. Every
-analog device is sg13_hv on 3.3 V. A SystemVerilog sequencer on the 1.2 V domain times reset,
-gain, reset sample and signal sample through four level shifters.
+transimpedance amplifier (CTIA) with T-network feedback holds the photodiode at 0.9 V and
+integrates its current, and a two-capacitor correlated double sampler (CDS) stores the ramp at
+two instants 20 us apart. Two PMOS source followers drive the held samples to the column's next
+stage, which reads outs - outr. Every analog device is sg13_hv on 3.3 V. A SystemVerilog
+sequencer on the 1.2 V domain times reset, gain, reset sample and signal sample through four
+level shifters.
 
 ```
                  +------------------ rst switch ------------------+
-                 +---- Cf 20f ----+---- C2 18f ----(gain switch)--+
+                 +---- Cf 10 u ---+---- C2 10 u ---(gain switch)--+
                  |                t                               |
- pd -------------+ in          C1 150f                            |
+ pd -------------+ in          C1 101 u                           |
  (detector       +---(-)\         |                               |
   1.3 pF)               OTA >-------------------------------------+ out
           vref ------(+)/                                         |
@@ -23,59 +23,109 @@ gain, reset sample and signal sample through four level shifters.
  sequencer (vddd) -> level shifters -> rst gain sr ss (vdd; sr from vclamp)
 ```
 
+The T-network is an array of 1.15 um cap_cmim units (u, 2.17 fF each): Cf 10, C2 10 and C1 101.
+Its TopMetal1 sheet adds 0.24 to 0.35 fF to every unit, so the extracted Cf is 24.1 fF and the
+high-gain feedback capacitance Cfb = C2 Cf/(Cf + C1 + C2) is 1.97 fF at tt, against 1.78 fF on
+the schematic and the specification's 1.9 fF. The specification names Cf 20 fF, C2 18 fF and C1
+150 fF. C1 is larger here (219 fF drawn) because it fills the square 11 x 11 core around the Cf
+and C2 rows, and C2 was raised from 9 to 10 units after the first extraction to bring Cfb back
+to its target.
+
 An overloaded high-gain frame must never read as dark. The reset-sample switch is therefore
 driven from vclamp, one replica switch threshold above two diodes, so hr can't follow the CTIA
 above about 1.5 to 1.8 V, and nothing loads hr while it holds.
 
+## Layout
+
+The OTA and the T-network are drawn by short Magic scripts from the kit's device generators, and
+every row of the channel is simulated with both cores extracted. The top level, the CDS, the
+followers, the bias and the level shifters stay schematics with estimated wire loads.
+
+| Core | Size | Content |
+|---|---|---|
+| OTA | 42.8 x 40.2 um | Input pair in two rows of twelve 12.5 um fingers (common centroid, a dummy at each row end, one n-well on tail); sinks, cascodes and mirror as A B B A pairs |
+| T-network | 34.8 x 42.9 um | 11 x 11 core of MIM units in a ring of vss dummies 3.28 um out, Cf and C2 in rows centred on the array, reset and gain switches with half-size dummies at the south edge |
+
+![OTA](doc/ota_layout.png) ![T-network](doc/tnetwork_layout.png)
+
+Any capacitance from in to out adds to Cfb one for one. The extracted T-network couples
+0.0528 fF from in to out, of which about 0.046 fF is the reset switch itself, and the extracted
+OTA has no inn-to-out capacitance. The join between the two cores is not drawn, and
+cells/channel.spice carries its estimate (1 fF on each wire, 0.005 fF between them).
+
 ## Results
 
-All figures come from the schematic (transistor netlists with estimated wire loads; no block is
-drawn yet), from the run `signoff run signoff/readout.toml` at the corners tt (3.3 V, 27 C),
-ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 70 C, wcs) and ff_cold (3.6 V, -20 C, bcs).
-The worst value over the corners is given. SNR and noise are estimates from .noise, because
-ngspice has no periodic noise analysis.
+The extracted figures come from `signoff run signoff/readout.toml` at the corners tt (3.3 V,
+27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 70 C, wcs) and ff_cold (3.6 V,
+-20 C, bcs), with the OTA and the T-network extracted and the other blocks as schematics.
+signoff labels these rows "on the schematic" because those other blocks are schematics. The
+schematic figures come from `signoff sim signoff/readout.toml frame signal linearity dark gain
+stability --schematic`, on the same cells with every block as its schematic. The range over the
+corners is given, with the corner of the figure nearest its limit. SNR and noise are estimates
+from .noise, because ngspice has no periodic noise analysis.
 
-| Figure | Limit | Result | Where |
+| Figure | Limit | Schematic | Extracted | Nearest limit |
+|---|---|---|---|---|
+| CDS output, 20 pA over 20 us, high gain, under the sequencer, tt | 120 to 300 mV | 214.0 mV | 198.0 mV | tt |
+| The same at every corner | 120 to 300 mV | 198.2 to 239.2 mV | 183.6 to 219.7 mV | ss_cold |
+| CDS output, 20 pA, high gain (signal bench) | at least 120 mV | 199.5 to 240.5 mV | 184.8 to 220.8 mV | ss_cold |
+| SNR at 20 pA (estimate) | at least 15 (stretch 22) | 32.1 to 35.9 | 31.3 to 34.9 | ss_hot |
+| Read noise without shot noise (estimate) | stretch: at most 5 mV rms | 4.73 to 5.55 mV, missed | 4.50 to 5.27 mV, missed | tt |
+| Low-gain INL, 20 to 300 pA | at most 1% FS | 0.012% FS | 0.0078% FS | ff_cold |
+| Dark CDS output at 70 C | at most 30 mV | 3.8 mV | 2.6 mV | ff_cold |
+| Gain sigma, 20 mismatch samples at 70 C | at most 2% | 0.34% | 0.29% | tt |
+| Dark output under mismatch, every sample | at most 30 mV | 4.2 mV | 7.1 mV | tt, 70 C |
+| Reset-phase phase margin | at least 60 deg | 68.5 to 69.7 deg | 68.6 to 69.6 deg | ff_cold |
+| Supply power | at most 75 uW | 71.7 uW | 71.7 uW | tt |
+| Overloaded high-gain frame at 200 pA | at least 250 mV | 325.7 mV | 327.3 mV | ss_cold |
+| Held reset sample change over 20 us | at most 1 mV | 0.003 mV | 0.003 mV | ff_cold at 70 C |
+
+Each drawn core also has a configuration of kind analog, which runs the kit's DRC deck, LVS and
+its rows with only that core extracted. Both end SIGNOFF PASS.
+
+| Configuration | Row | Limit | Extracted |
 |---|---|---|---|
-| CDS output, 20 pA over 20 us, high gain, under the sequencer | 120 to 300 mV | 193.1 mV at tt, 173.7 mV worst | ss_cold |
-| CDS output, 20 pA, high gain (signal bench) | at least 120 mV | 173.7 mV | ss_cold |
-| SNR at 20 pA (estimate) | at least 15 (stretch 22) | 29.6 | ss_hot |
-| Read noise without shot noise (estimate) | stretch: at most 5 mV rms | 5.22 mV rms, missed | tt |
-| Low-gain INL, 20 to 300 pA | at most 1% FS | 0.013% FS | ff_cold |
-| Dark CDS output at 70 C | at most 30 mV | 3.9 mV | ss_hot |
-| Gain sigma, 20 mismatch samples at 70 C | at most 2% | 0.46% | tt |
-| Dark output under mismatch, every sample | at most 30 mV | 5.8 mV | tt, 70 C |
-| Reset-phase phase margin | at least 60 deg | 68.6 deg | ff_cold |
-| Supply power | at most 75 uW | 71.7 uW | tt |
-| Overloaded high-gain frame at 200 pA | at least 250 mV | 327.5 mV | ss_cold |
-| Held reset sample change over 20 us | at most 1 mV | 0.003 mV | ff_cold at 70 C |
+| signoff/ota.toml | Reset-phase phase margin | at least 60 deg | 68.1 to 69.2 deg (worst ff_cold) |
+| signoff/tnetwork.toml | CDS output, 20 pA, high gain | at least 120 mV | 180.8 to 215.0 mV (worst ss_cold) |
+| signoff/tnetwork.toml | Direct in-to-out capacitance (project row) | at most 0.1 fF | 0.0528 fF |
+
+The mismatch rows run on the extracted T-network, whose units stay separate instances with a
+draw each (a scratch run of the coupling bench at three seeds moved Cfb by about 0.5%), so the
+extracted gain sigma is not inflated by merged devices. Thirteen crossing corners were run once
+outside CI with both cores extracted (doc/crossings.rst); no block failed there. At vdd 3.6 V
+the column takes up to 78.8 uW, which the specification's typical power row does not judge.
 
 The model, the sequencer's self-checking bench and the OpenROAD flow are not built yet, so those
-rows stand in signoff/pending with every other open item. The whole sign-off run took 48 s on
-8 cores, and `.ci/run` on a clean clone 64 to 70 s in three runs, package installs included. One 64 us high-gain
-frame takes 4.3 s of CPU on one core (the dark bench deck at tt, run alone).
+rows stand in signoff/pending with every other open item. With both cores extracted, one 64 us
+high-gain frame takes about 10 s on one core (`signoff sim signoff/readout.toml dark --corner
+tt -j 1`, 10.6 s wall with the model load).
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make frame` | Main job: three frames under the co-simulated sequencer at tt, printing the CDS outputs and power |
-| `make check` | Tests: pytest, then `signoff run` on every configuration in signoff/, then signoff/pending |
+| `make check` | Tests: builds the venv, the sequencer and the layouts, runs pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make layout` | Draws the OTA and the T-network into build/layout/ |
+| `make pictures` | Renders the layout pictures in doc/ with KLayout's Python module |
 | `make design-checks` | Block checks at one corner (`CORNER=ss_cold` for another) |
+| `make crossings` | Every block check at the thirteen crossing corners, outside CI |
 
-You need ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog, Python 3 with
-numpy and pytest, and `signoff`, the sign-off command of this machine. signoff judges every row
-of the specification. Only a last line of SIGNOFF PASS is signed off; today it ends SIGNOFF
-OPEN, because the items in signoff/pending are still open.
+You need ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Icarus Verilog,
+Python 3, and `signoff`, the sign-off command of this machine. `make` puts numpy and pytest into
+build/venv from requirements.txt. signoff judges every row of the specification. Only a last
+line of SIGNOFF PASS is signed off. signoff/ota.toml and signoff/tnetwork.toml end SIGNOFF PASS,
+and signoff/readout.toml ends SIGNOFF OPEN, because the items in signoff/pending are still open.
 
 ## Files
 
 | Folder | Holds |
 |---|---|
 | cells/ | One block a file: ota, tnetwork, cds, follower, bias, level_shifter, and channel.spice, which connects them |
-| benches/ | ngspice decks, the detector model, the sequencer's co-simulation include |
+| layout/ | Magic scripts of the OTA and the T-network, and the picture script |
+| benches/ | ngspice decks, the detector model, the sequencer's co-simulation include, and the design and crossing configurations |
 | rtl/ | The sequencer and its d_cosim wrapper |
 | readout/ | Measurement code: CDS noise weighting, linearity fit, operating-point check |
 | tests/ | pytest tests, their cases, and planted faults |
-| signoff/ | readout.toml, the locked limits, and pending |
-| doc/ | Design review and design failure notes |
+| signoff/ | readout.toml, ota.toml, tnetwork.toml, the locked limits, and pending |
+| doc/ | Design review, design failure notes, crossing corners, layout pictures |
