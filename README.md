@@ -24,9 +24,11 @@ level shifters.
 ```
 
 The T-network is an array of 1.15 um cap_cmim units (u, 2.17 fF each): Cf 10, C2 10 and C1 101.
-Its TopMetal1 sheet adds 0.24 to 0.35 fF to every unit, so the extracted Cf is 24.1 fF and the
-high-gain feedback capacitance Cfb = C2 Cf/(Cf + C1 + C2) is 1.97 fF at tt, against 1.78 fF on
-the schematic and the specification's 1.9 fF. The specification names Cf 20 fF, C2 18 fF and C1
+Its TopMetal1 sheet adds 0.24 to 0.35 fF to every unit (`signoff extract signoff/tnetwork.toml
+tnetwork`), so the extracted Cf is 24.1 fF and the high-gain feedback capacitance
+Cfb = C2 Cf/(Cf + C1 + C2) is 1.97 fF at tt (coupling bench of `signoff run
+signoff/tnetwork.toml`), against 1.78 fF on the schematic (`signoff sim signoff/tnetwork.toml
+coupling --corner tt --schematic`) and the specification's 1.9 fF. The specification names Cf 20 fF, C2 18 fF and C1
 150 fF. C1 is larger here (219 fF drawn) because it fills the square 11 x 11 core around the Cf
 and C2 rows, and C2 was raised from 9 to 10 units after the first extraction to bring Cfb back
 to its target.
@@ -41,6 +43,9 @@ The OTA and the T-network are drawn by short Magic scripts from the kit's device
 every row of the channel is simulated with both cores extracted. The top level, the CDS, the
 followers, the bias and the level shifters stay schematics with estimated wire loads.
 
+The sizes are the area figures of `signoff run signoff/ota.toml` and `signoff run
+signoff/tnetwork.toml`.
+
 | Core | Size | Content |
 |---|---|---|
 | OTA | 42.8 x 40.2 um | Input pair in two rows of twelve 12.5 um fingers (common centroid, a dummy at each row end, one n-well on tail); sinks, cascodes and mirror as A B B A pairs |
@@ -49,8 +54,10 @@ followers, the bias and the level shifters stay schematics with estimated wire l
 ![OTA](doc/ota_layout.png) ![T-network](doc/tnetwork_layout.png)
 
 Any capacitance from in to out adds to Cfb one for one. The extracted T-network couples
-0.0528 fF from in to out, of which about 0.046 fF is the reset switch itself, and the extracted
-OTA has no inn-to-out capacitance. The join between the two cores is not drawn, and
+0.0528 fF from in to out (row in_out_coupling of `signoff run signoff/tnetwork.toml`), of which
+about 0.046 fF is the reset switch itself (a scratch extraction of the switch alone, not kept),
+and the extracted OTA netlist of `signoff extract signoff/ota.toml ota` has no inn-to-out
+capacitance. The join between the two cores is not drawn, and
 cells/channel.spice carries its estimate (1 fF on each wire, 0.005 fF between them).
 
 ## Results
