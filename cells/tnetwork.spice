@@ -139,7 +139,7 @@ XMRST in rst out vss sg13_hv_nmos w=1u l=0.45u ng=1 $ 2.0 kOhm at ss_cold and 3.
 XMRST_DUMMY in rst_b in vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ half size, takes back the channel charge that the switch leaves on in
 
 * Gain switch and its dummy
-XMGAIN t gain out vss sg13_hv_nmos w=1u l=0.45u ng=1 $ pole with the capacitance of t at 200 MHz or more with out at 0.9 V and 78 MHz at 1.6 V (ss_hot), kept small for its charge on t
+XMGAIN t gain out vss sg13_hv_nmos w=1u l=0.45u ng=1 $ pole with the capacitance of t at 175 MHz or more with out at 0.9 V and 68 MHz at 1.6 V (ss_hot, extracted), kept small for its charge on t
 XMGAIN_DUMMY t gain_b t vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ half size, cancels the gain switch charge on t
 
 .ends tnetwork

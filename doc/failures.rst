@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each entry gives what failed on the way, its cause and the fix. Figures are from the schematic.
-Those of a failed version come from scratch decks run while designing, which are not kept. Those
-of the design as it stands come from ``signoff run signoff/readout.toml`` unless another source
-is named.
+Each entry gives what failed on the way, its cause and the fix. Figures of a failed version come
+from scratch decks run while designing, which are not kept. The entries before the layout of the
+T-network belong to the first cut, and their figures of the design come from the schematic, in
+``signoff run signoff/readout.toml`` before the cores were drawn. The later entries name their
+runs, which simulate the OTA and the T-network extracted unless they say otherwise.
 
 OTA gain and phase margin
 -------------------------
