@@ -32,6 +32,46 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
 
+# Channel model frames under the sequencer
+MODEL_SOURCES := model/tb_frame.sv model/channel.sv rtl/sequencer.sv
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+MODEL_RUNS := build/model/bench
+
+.PHONY: model model-bench model-records
+
+model: build/model/tb_frame.vvp
+
+build/model/tb_frame.vvp: $(MODEL_SOURCES)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+# Model bench at every corner, one run folder each under build/model
+model-bench: all
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/readout.toml model --corner $$corner -j 1 --out $(MODEL_RUNS).$$corner || exit 1; \
+	done
+
+# Model records, with the parameters of the bench's run at CORNER
+model-records: model model-bench
+	$(PYTHON) -m readout.model_records transfer --vvp build/model/tb_frame.vvp \
+	  --params $(MODEL_RUNS).$(CORNER)/spec/model/$(CORNER)/model_params.txt --out build/model/transfer.csv
+	$(PYTHON) -m readout.model_records n_int --vvp build/model/tb_frame.vvp \
+	  --params $(MODEL_RUNS).$(CORNER)/spec/model/$(CORNER)/model_params.txt --out build/model/n_int.csv
+	$(PYTHON) -m readout.model_records corners --vvp build/model/tb_frame.vvp \
+	  --runs $(MODEL_RUNS) --out build/model/corners.csv
+
+# Sequencer testbench around the channel model, its reset test, and its OpenROAD flow
+.PHONY: sequencer-bench reset-test flow
+
+sequencer-bench: venv
+	$(PYTHON) -m readout.sequencer_bench
+
+reset-test: venv
+	$(PYTHON) -m readout.sequencer_bench --only tb_reset
+
+flow: venv
+	bash flow/run.sh
+
 # Drawn cores, each script in a folder of its own because Magic writes its generated cells there
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
@@ -89,6 +129,16 @@ crossings: rtl layout
 	    [ $$status -eq 0 ] || { echo "== $$bench failed at $$corner"; exit 1; }; \
 	  done; \
 	done
+
+# Datasheet noise budget at tt and ss_hot, then its plots
+# The model's transfer and n_int records come from build/model; plots fails while they are missing.
+.PHONY: noise-budget plots
+
+noise-budget: venv layout
+	signoff sim benches/design.toml noise_budget --corner tt,ss_hot -j 2 --out build/noise_budget
+
+plots: venv
+	$(PYTHON) -m readout.plots --run build/noise_budget/spec/noise_budget/tt --model build/model --out doc
 
 clean:
 	rm -rf build

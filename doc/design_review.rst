@@ -3,7 +3,7 @@ Design review
 
 The plan of the channel was reviewed against the specification before design work, by working
 concrete cases through it by hand, and again after the first cut, before the cores were drawn
-(R11 to R18). The table keeps each failing case, its fix and what covers it now. Figures come
+(R11 to R18). R10, R19 and R20 are the project's own, added with the parts that they guard. The table keeps each failing case, its fix and what covers it now. Figures come
 from ``signoff run signoff/readout.toml`` with the OTA and the T-network extracted, unless another
 run is named.
 
@@ -134,7 +134,10 @@ run is named.
        sr_step --corner tt,ss_cold,ss_hot,ff_cold`` with both cores extracted gives 6.3, 5.4,
        6.6 and 6.0 mV (3.2, 2.9, 3.5 and 2.7% of the CDS output) after 20 us, and 1.9 mV at tt
        5 us after sr opens.
-     - sr_step bench; the model row, which is not built yet (pending: model)
+     - sr_step bench; the model row at every corner, which carries the term (error 0.15 to
+       1.96%, ``make model-bench``); the model's n_int record (``make model-records``, tt), where
+       the output per cycle is 2.5% above that of 20 cycles at 10 cycles and 1.7% below it at 40
+       cycles (doc/datasheet.rst)
    * - R15
      - signoff refuses a dark output under 1 mV as a figure without its unit prefix.
      - low
@@ -166,3 +169,23 @@ run is named.
        scratch run of the coupling bench with the mismatch libraries at three seeds moved Cfb
        by about 0.5% (not kept).
      - gain_sigma row on the extracted T-network (0.29%) beside the schematic (0.34%)
+   * - R19
+     - A slip in a block that the model's parameters come from, such as a CDS sample capacitor
+       drawn with a wrong side, must move the model's figure as well as the transistors', or the
+       model would hide it.
+     - medium
+     - The model bench takes every parameter from block simulations of the netlist at the
+       corner that it runs, and fixes none of them in the model.
+     - planted fault sample_cap_decimal, Cs drawn 81.1 um square in place of 8.11 um (about
+       10 pF): the cds_high_gain row reads 73.65 mV against 120 mV at tt (caught); on a patched
+       copy the model bench at tt reads 84.7 mV from the model and 73.8 mV from the transistors
+       (error 14.8%), against 201.9 and 198.0 mV without the fault
+   * - R20
+     - A sequencer that latches gain_low, n_int or n_settle at more than the frame's first
+       edge lets a change during reset act on the frame under way.
+     - medium
+     - The settings are latched only on the edge that enters the reset phase.
+     - sequencer bench (no failure, ``signoff sim signoff/readout.toml sequencer --corner
+       tt``) with a settings change in the first reset cycle; planted fault
+       settings_latched_in_reset, the frame start taken at every edge whose next phase is reset
+       (7 failures, caught)

@@ -176,3 +176,41 @@ capacitance at in by an AC run, and the coupling bench gives Cf, Cfb and the cou
 The CDS check left the signal hold node of its hold-capacitance copy open on both sides, so its
 operating point had no solution and fell back to a transient one at every corner. That node is
 now held at 1 V.
+
+Sequencer bench gain ratio
+--------------------------
+
+The sequencer bench first compared the model's low-gain to high-gain CDS ratio with the
+specification's capacitors (1.915 fF over 20 fF, 0.0958). The model read 0.0813, 15.1% low,
+against a 15% tolerance. The model carries the extracted capacitances (Cfb 1.995 fF, Cf
+24.15 fF at tt, a ratio of 0.0826), so the sequencer was not at fault. The bench now compares the
+ratio with the model's own Cfb/Cf within 10%, and reads 0.0813 against 0.0826 (``signoff sim
+signoff/readout.toml sequencer --corner tt``, model).
+
+Model bench operating points
+----------------------------
+
+The model bench's block decks failed their operating points, the bias block alone among them, and
+the DC sweeps then returned no points. The decks now set ``.option rshunt=1e12``, which gives
+every node a path to ground far above any impedance in the channel.
+
+A pure T-network solved for C1 and C2 from the AC run of the T-network gave values far from the
+drawn ones, because the bottom plates carry parasitics to vss. The model therefore takes the
+measured Cfb (in-to-out transfer capacitance), Cf and the shunt capacitances directly, with the
+OTA's in-to-out coupling and the join estimate of cells/channel.spice added to Cfb.
+
+The model reads 1.96% above the transistors at tt and under 0.9% at the other corners. At tt the
+transistor ramp's steady slope is about 1.2% under the model's. An AC run of the whole CTIA loop
+at tt gave an effective Cfb of 2.06 to 2.08 fF, against the model's 2.027 fF with its loop-gain
+loss, and the T-network's own Cfb does not move with the output level. The cause was not found,
+and the error stays inside the 5% of the model row.
+
+Noise budget with Cr off the load
+---------------------------------
+
+The second operating point of the noise budget testbench, with sr open, failed at tt. Every
+stepping method failed, and the transient fallback railed out at 3.3 V, because the held node hr
+had only the off switch's leakage to set its level. A noiseless 1 Tohm path from out to hr,
+present only in that run, now holds it (corner under 2 Hz on Cr). The search also failed after
+``reset`` unless ``option gmin=1e-15 itl1=1000`` was given again, so the deck repeats it. Each
+change alone still failed, in a copy of the run's deck.

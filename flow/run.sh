@@ -1,0 +1,49 @@
+#!/usr/bin/env bash
+# Sequencer through the stock flow
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${SIGNOFF_DIR:-$root/build/flow}
+variant=sequencer
+platform=ihp-sg13g2
+: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
+
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
+results=$work/results/$platform/sequencer/$variant
+reports=$work/reports/$platform/sequencer/$variant
+logs=$work/logs/$platform/sequencer/$variant
+
+# Start from nothing, so that make never reuses an older run
+for folder in logs objects reports results; do
+    rm -rf "$work/$folder/$platform/sequencer/$variant"
+done
+
+# Run the flow to its final report, on 4 cores at most
+echo "== flow into $work"
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+        FLOW_VARIANT=$variant NUM_CORES=4 finish > "$work/flow.log" 2>&1; then
+    tail -n 40 "$work/flow.log"
+    echo "the flow failed, see $work/flow.log" >&2
+    exit 1
+fi
+
+# Time each corner in its own session with only its Liberty
+for corner in slow fast; do
+    echo "== timing at $corner"
+    case $corner in
+        slow) lib=sg13g2_stdcell_slow_1p08V_125C.lib ;;
+        fast) lib=sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+    esac
+    if ! TIMING_LIB=$FLOW_HOME/platforms/$platform/lib/$lib TIMING_RESULTS=$results \
+            TIMING_SDC=$root/flow/constraint.sdc \
+            sta -no_init -no_splash -exit "$root/flow/timing.tcl" > "$work/timing_$corner.log" 2>&1; then
+        tail -n 40 "$work/timing_$corner.log"
+        echo "OpenSTA failed at $corner, see $work/timing_$corner.log" >&2
+        exit 1
+    fi
+done
+
+# Slack and violations from the reports
+cd "$root"
+python3 -m readout.flow_reports --slow "$work/timing_slow.log" --fast "$work/timing_fast.log" --reports "$reports" --logs "$logs"

@@ -1,0 +1,80 @@
+// Channel model frames under the sequencer
+`timescale 1ns/1ps
+
+module tb_frame;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic gain_low = 1'b0;
+    logic [7:0] n_int = 8'd20;
+    logic [7:0] n_settle = 8'd30;
+    logic rst, gain, sr, ss, valid;
+    real iph = 20e-12;
+    real outr, outs;
+    real iph_pa = 20.0;
+    integer frames = 1;
+    integer value, frame;
+
+    sequencer core (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .gain_low (gain_low),
+        .n_int    (n_int),
+        .n_settle (n_settle),
+        .rst      (rst),
+        .gain     (gain),
+        .sr       (sr),
+        .ss       (ss),
+        .valid    (valid)
+    );
+
+    channel_model channel (
+        .rst  (rst),
+        .gain (gain),
+        .sr   (sr),
+        .ss   (ss),
+        .iph  (iph),
+        .outr (outr),
+        .outs (outs)
+    );
+
+    // 1 MHz clock, first rising edge at 0.5 us as on the transistor bench
+    initial begin
+        #500;
+        forever begin
+            clk = 1'b1;
+            #500 clk = 1'b0;
+            #500;
+        end
+    end
+
+    // Read the frame settings
+    initial begin
+        if ($value$plusargs("iph_pa=%f", iph_pa))
+            iph = iph_pa * 1e-12;
+        if ($value$plusargs("gain_low=%d", value))
+            gain_low = value[0];
+        n_settle = gain_low ? 8'd4 : 8'd30;
+        if ($value$plusargs("n_int=%d", value))
+            n_int = value[7:0];
+        if ($value$plusargs("n_settle=%d", value))
+            n_settle = value[7:0];
+        if ($value$plusargs("frames=%d", value))
+            frames = value;
+    end
+
+    // Release reset at 2 us, so the first frame starts on the 2.5 us edge
+    initial #2005 rst_n = 1'b1;
+
+    // Print each CDS output 2 us into its read, where the transistor benches take it
+    initial begin
+        for (frame = 1; frame <= frames; frame = frame + 1) begin
+            @(posedge valid);
+            #2000;
+            $display("frame %0d gain_low %0d n_int %0d iph_pa %g", frame, gain_low, n_int, iph_pa);
+            $display("cds_mv = %.6f", 1000.0 * (outs - outr));
+        end
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,275 @@
+# Channel model parameters from block simulations
+
+import math
+import re
+from pathlib import Path
+
+from readout import ReadoutError
+from readout.runlog import RunLog
+
+# Detector bench model (benches/detector.spice)
+DETECTOR_CAPACITANCE = 1.3e-12
+DARK_CURRENT_AT_70C = 100e-15
+DARK_DOUBLING_C = 7.0
+
+REFERENCE_V = 0.9
+
+BLOCK_NAMES = (
+    "tn_in_ff", "tn_transfer_ff", "tn_out_ff", "tn_low_in_ff", "tn_low_transfer_ff", "tn_low_out_ff",
+    "ota_gm_us", "ota_go_ns", "ota_out_ff", "ota_in_out_ff", "ota_in_ff",
+    "cds_track_ff", "cds_held_ff",
+)
+SWITCH_NAMES = (
+    "release_in_closed_v", "release_in_open_v", "release_t_closed_v", "release_t_open_v",
+    "sr_low_v", "sr_high_v", "ss_low_v", "ss_high_v", "in_low_v", "in_high_v",
+    "hr_max_v", "hs_max_v",
+)
+JOIN_NAMES = ("cjoin_in", "cjoin_out", "cjoin_in_out")
+
+# Follower gain and offset are fitted over the CTIA output window
+FOLLOWER_FIT_V = (0.85, 1.6)
+
+# The OTA's output range ends where its incremental gain falls to this share of its peak
+WINDOW_GAIN_SHARE = 0.1
+
+PARAMETER_NAMES = (
+    "vref", "cpd", "idark", "cfb", "cf", "cin_high", "cin_low", "cout_high", "cout_low",
+    "cds_tracking", "cr", "gm", "a0", "window_low", "window_high", "reset_pedestal",
+    "gain_pedestal", "sr_pedestal", "sr_pedestal_slope", "ss_pedestal", "ss_pedestal_slope",
+    "hr_max", "hs_max", "follower_gain", "follower_offset", "follower_max",
+)
+
+_SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+_CAPACITOR = re.compile(r"^\s*(c\w+)\s+\S+\s+\S+\s+([-+]?\d*\.?\d+(?:e[-+]?\d+)?)([fpnum]?)\s*$", re.I)
+
+
+class ModelParamError(ReadoutError):
+    pass
+
+
+def read_columns(path, columns):
+    """Rows of a wrdata file with the given number of columns."""
+    path = Path(path)
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise ModelParamError(f"cannot read {path}: {error.strerror or error}") from None
+
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise ModelParamError(f"{path} line {number}: {len(fields)} columns, expected {columns}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise ModelParamError(f"{path} line {number}: not a row of numbers: {line.strip()!r}") from None
+        if not all(map(math.isfinite, row)):
+            raise ModelParamError(f"{path} line {number}: value is not finite")
+        rows.append(row)
+    if len(rows) < 3:
+        raise ModelParamError(f"{path} holds {len(rows)} rows, too few for a sweep")
+    return rows
+
+
+def follower_fit(rows, low=FOLLOWER_FIT_V[0], high=FOLLOWER_FIT_V[1]):
+    """Gain, offset and highest output of the follower from (input, output) rows."""
+    points = [(row[0], row[1]) for row in rows if low - 1e-9 <= row[0] <= high + 1e-9]
+    if len(points) < 3:
+        raise ModelParamError(f"the follower sweep has {len(points)} points from {low} to {high} V")
+    count = len(points)
+    mean_in = sum(p[0] for p in points) / count
+    mean_out = sum(p[1] for p in points) / count
+    spread = sum((p[0] - mean_in) ** 2 for p in points)
+    if spread <= 0:
+        raise ModelParamError("the follower sweep does not move its input")
+    gain = sum((p[0] - mean_in) * (p[1] - mean_out) for p in points) / spread
+    if not 0.5 < gain < 1.1:
+        raise ModelParamError(f"follower gain {gain:.4f} is not that of a source follower")
+    return gain, mean_out - gain * mean_in, max(row[1] for row in rows)
+
+
+def output_window(rows, share=WINDOW_GAIN_SHARE, reference=REFERENCE_V):
+    """Lowest and highest OTA output where its gain is at least share of its peak.
+
+    rows hold (source, out, source, inn) of an inverting stage around the reference.
+    """
+    points = sorted((row[1], row[3]) for row in rows)
+    gains = []
+    for (out_a, inn_a), (out_b, inn_b) in zip(points, points[1:]):
+        if out_b - out_a <= 0:
+            continue
+        step = inn_a - inn_b
+        gains.append(((out_a + out_b) / 2, (out_b - out_a) / step if step > 0 else 0.0))
+    if not gains:
+        raise ModelParamError("the OTA sweep does not move its output")
+    peak = max(gain for _, gain in gains)
+    if peak <= 0:
+        raise ModelParamError("the OTA sweep shows no gain")
+
+    # walk out from the reference level while the gain holds
+    start = min(range(len(gains)), key=lambda k: abs(gains[k][0] - reference))
+    if gains[start][1] < share * peak:
+        raise ModelParamError(f"the OTA has under {share:.0%} of its peak gain at {reference} V")
+    low = high = start
+    while low > 0 and gains[low - 1][1] >= share * peak:
+        low -= 1
+    while high < len(gains) - 1 and gains[high + 1][1] >= share * peak:
+        high += 1
+    return gains[low][0], gains[high][0]
+
+
+def join_capacitances(text):
+    """Wire estimates of the undrawn OTA to T-network join in channel.spice, F."""
+    found = {}
+    for line in text.splitlines():
+        match = _CAPACITOR.match(line)
+        if match and match[1].lower() in JOIN_NAMES:
+            found[match[1].lower()] = float(match[2]) * _SPICE_SCALE[match[3].lower()]
+    missing = [name for name in JOIN_NAMES if name not in found]
+    if missing:
+        raise ModelParamError(f"channel netlist has no {', '.join(missing)}")
+    return found
+
+
+def dark_current(temp_c):
+    return DARK_CURRENT_AT_70C * 2.0 ** ((temp_c - 70.0) / DARK_DOUBLING_C)
+
+
+def parameters(blocks, switches, swing_rows, follower_rows, joins, temp_c):
+    """Model parameters in SI units from the block and switch runs."""
+    b, s = blocks, switches
+    femto = 1e-15
+
+    # feedback capacitances: the T-network's transfer plus the OTA's and the join's in-to-out coupling
+    coupling = b["ota_in_out_ff"] * femto + joins["cjoin_in_out"]
+    cfb = b["tn_transfer_ff"] * femto + coupling
+    cf = b["tn_low_transfer_ff"] * femto + coupling
+
+    # shunt capacitances at in and out, besides the detector and the CDS
+    cin_ota = (b["ota_in_ff"] - b["ota_in_out_ff"]) * femto
+    cout_ota = (b["ota_out_ff"] - b["ota_in_out_ff"]) * femto
+    cin_high = (b["tn_in_ff"] - b["tn_transfer_ff"]) * femto + cin_ota + joins["cjoin_in"]
+    cin_low = (b["tn_low_in_ff"] - b["tn_low_transfer_ff"]) * femto + cin_ota + joins["cjoin_in"]
+    cout_high = (b["tn_out_ff"] - b["tn_transfer_ff"]) * femto + cout_ota + joins["cjoin_out"]
+    cout_low = (b["tn_low_out_ff"] - b["tn_low_transfer_ff"]) * femto + cout_ota + joins["cjoin_out"]
+
+    gm = b["ota_gm_us"] * 1e-6
+    go = b["ota_go_ns"] * 1e-9
+    if gm <= 0 or go <= 0:
+        raise ModelParamError(f"OTA gm {gm:.4g} S and output conductance {go:.4g} S must be positive")
+
+    # The reset charge lands on in and ends on Cf. The gain switch charge lands on t, and with in
+    # held at vref it moves out by q/C2, which is the t step with out held times Cf/Cfb.
+    reset_charge = ((s["release_in_open_v"] - s["release_in_closed_v"])
+                    * (DETECTOR_CAPACITANCE + b["tn_low_in_ff"] * femto))
+    gain_step = s["release_t_open_v"] - s["release_t_closed_v"]
+    tn_ratio = b["tn_low_transfer_ff"] / b["tn_transfer_ff"] if b["tn_transfer_ff"] > 0 else 0.0
+
+    # sampling pedestals, linear in the level between the two measured ones
+    span = s["in_high_v"] - s["in_low_v"]
+    if span <= 0:
+        raise ModelParamError("the pedestal levels are not in order")
+    sr_low = s["sr_low_v"] - s["in_low_v"]
+    ss_low = s["ss_low_v"] - s["in_low_v"]
+    sr_slope = (s["sr_high_v"] - s["in_high_v"] - sr_low) / span
+    ss_slope = (s["ss_high_v"] - s["in_high_v"] - ss_low) / span
+
+    window_low, window_high = output_window(swing_rows)
+    follower_gain, follower_offset, follower_max = follower_fit(follower_rows)
+
+    result = {
+        "vref": REFERENCE_V,
+        "cpd": DETECTOR_CAPACITANCE,
+        "idark": dark_current(temp_c),
+        "cfb": cfb,
+        "cf": cf,
+        "cin_high": cin_high,
+        "cin_low": cin_low,
+        "cout_high": cout_high,
+        "cout_low": cout_low,
+        "cds_tracking": b["cds_track_ff"] * femto,
+        "cr": (b["cds_track_ff"] - b["cds_held_ff"]) * femto,
+        "gm": gm,
+        "a0": gm / go,
+        "window_low": window_low,
+        "window_high": window_high,
+        "reset_pedestal": -reset_charge / cf if cf > 0 else 0.0,
+        "gain_pedestal": -gain_step * tn_ratio,
+        "sr_pedestal": sr_low + sr_slope * (1.0 - s["in_low_v"]),
+        "sr_pedestal_slope": sr_slope,
+        "ss_pedestal": ss_low + ss_slope * (1.0 - s["in_low_v"]),
+        "ss_pedestal_slope": ss_slope,
+        "hr_max": s["hr_max_v"],
+        "hs_max": s["hs_max_v"],
+        "follower_gain": follower_gain,
+        "follower_offset": follower_offset,
+        "follower_max": follower_max,
+    }
+    check(result)
+    return result
+
+
+def check(params):
+    """Refuse parameters that no working channel has."""
+    for name in PARAMETER_NAMES:
+        if name not in params or not math.isfinite(params[name]):
+            raise ModelParamError(f"parameter {name} is missing or not finite")
+    for name in ("cfb", "cf", "cin_high", "cin_low", "cout_high", "cout_low", "cds_tracking", "cr",
+                 "gm", "a0", "cpd"):
+        if params[name] <= 0:
+            raise ModelParamError(f"parameter {name} = {params[name]:.4g} must be positive")
+    if params["cfb"] >= params["cf"]:
+        raise ModelParamError(f"high-gain Cfb {params['cfb']:.4g} F is not below Cf {params['cf']:.4g} F")
+    if not params["window_low"] < params["vref"] < params["window_high"]:
+        raise ModelParamError("the output window does not hold the reference level")
+    if params["hr_max"] <= params["vref"] or params["hs_max"] <= params["vref"]:
+        raise ModelParamError("a sample stops following below the reference level")
+
+
+def loop_time_constants(params):
+    """High-gain tau = CL/(beta*gm) with both samples tracking and with sr open, s."""
+    beta = params["cfb"] / (params["cpd"] + params["cin_high"] + params["cfb"])
+    tracking = params["cout_high"] + params["cds_tracking"]
+    return tracking / (beta * params["gm"]), (tracking - params["cr"]) / (beta * params["gm"]), beta
+
+
+def read_block_runs(block_log, switch_log, swing_file, follower_file, channel_netlist, temp_c):
+    blocks = RunLog.read(block_log).values(BLOCK_NAMES)
+    switches = RunLog.read(switch_log).values(SWITCH_NAMES)
+    swing = read_columns(swing_file, 4)
+    follower = read_columns(follower_file, 2)
+    try:
+        joins = join_capacitances(Path(channel_netlist).read_text())
+    except OSError as error:
+        raise ModelParamError(f"cannot read {channel_netlist}: {error.strerror or error}") from None
+    return parameters(blocks, switches, swing, follower, joins, temp_c)
+
+
+def write_parameters(params, path):
+    check(params)
+    lines = [f"{name} {params[name]:.9e}" for name in PARAMETER_NAMES]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    path = Path(path)
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise ModelParamError(f"cannot read {path}: {error.strerror or error}") from None
+    params = {}
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] not in PARAMETER_NAMES:
+            raise ModelParamError(f"{path} line {number}: not a parameter and a value: {line.strip()!r}")
+        try:
+            params[fields[0]] = float(fields[1])
+        except ValueError:
+            raise ModelParamError(f"{path} line {number}: {fields[1]!r} is not a number") from None
+    check(params)
+    return params

@@ -1,0 +1,360 @@
+// Sequencer testbench around the channel model
+`timescale 1ns/1ps
+
+module tb_sequencer;
+
+    localparam real PERIOD_NS = 1000.0;
+    localparam real CFB       = 1.915e-15;
+
+    // Simulated time after which the bench gives up, about ten times its length
+    localparam real TIME_LIMIT_NS = 30e6;
+
+    logic       clk      = 1'b0;
+    logic       rst_n    = 1'b1;
+    logic       gain_low = 1'b0;
+    logic [7:0] n_int    = 8'd20;
+    logic [7:0] n_settle = 8'd30;
+    logic       rst, gain, sr, ss, valid;
+    real        iph      = 0.0;
+    real        outr, outs;
+
+    sequencer dut (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .gain_low (gain_low),
+        .n_int    (n_int),
+        .n_settle (n_settle),
+        .rst      (rst),
+        .gain     (gain),
+        .sr       (sr),
+        .ss       (ss),
+        .valid    (valid)
+    );
+
+    channel_model channel (
+        .rst  (rst),
+        .gain (gain),
+        .sr   (sr),
+        .ss   (ss),
+        .iph  (iph),
+        .outr (outr),
+        .outs (outs)
+    );
+
+    always #(PERIOD_NS / 2) clk = ~clk;
+
+    int    failures = 0;
+    string frame_label = "power-up";
+
+    task automatic fail(input string message);
+        failures++;
+        $display("FAIL at %0.1f us, %s: %s", $realtime / 1000.0, frame_label, message);
+    endtask
+
+    // Icarus 13 gives $isunknown of a concatenation as true inside an automatic task, so test
+    // the XOR reduction instead, which is X for any X or Z bit
+    function automatic bit unknown(input logic [4:0] levels);
+        return (^levels) === 1'bx;
+    endfunction
+
+    // Sample the outputs mid-cycle, away from both clock edges
+    logic [4:0] seen;
+    bit         have_sample = 0;
+
+    task automatic next_sample();
+        @(negedge clk);
+        seen        = {rst, gain, sr, ss, valid};
+        have_sample = 1;
+    endtask
+
+    // Take the CDS output 2 us into each read
+    real cds      = 0.0;
+    int  cds_reads = 0;
+
+    always @(posedge valid) begin
+        #2000;
+        cds = outs - outr;
+        cds_reads++;
+    end
+
+    // Settings of the frame being checked, and of the one after it
+    bit cur_gain_low,  next_gain_low;
+    int cur_n_int,     next_n_int;
+    int cur_n_settle,  next_n_settle;
+
+    task automatic plan(input bit low, input int integrate, input int settle);
+        next_gain_low = low;
+        next_n_int    = integrate;
+        next_n_settle = settle;
+    endtask
+
+    task automatic apply_plan();
+        gain_low     = next_gain_low;
+        n_int        = next_n_int[7:0];
+        n_settle     = next_n_settle[7:0];
+        cur_gain_low = next_gain_low;
+        cur_n_int    = next_n_int;
+        cur_n_settle = next_n_settle;
+    endtask
+
+    // Expected runs of one frame, {rst, gain, sr, ss, valid}
+    string      run_name   [5];
+    logic [4:0] run_levels [5];
+    int         run_cycles [5];
+    int         runs;
+
+    task automatic add_run(input string name, input logic [4:0] levels, input int cycles);
+        if (cycles == 0)
+            return;
+
+        // Gain release and a low-gain settle drive the same levels, so they show as one run
+        if (runs > 0 && run_levels[runs - 1] === levels) begin
+            run_name[runs - 1]   = {run_name[runs - 1], " and ", name};
+            run_cycles[runs - 1] += cycles;
+            return;
+        end
+
+        run_name[runs]   = name;
+        run_levels[runs] = levels;
+        run_cycles[runs] = cycles;
+        runs++;
+    endtask
+
+    function automatic int frame_cycles();
+        return 4 + 3 + cur_n_settle + cur_n_int + 3;
+    endfunction
+
+    // Check one frame against the phase table, run by run
+    task automatic check_frame();
+        logic g;
+        int   count;
+
+        g    = cur_gain_low;
+        runs = 0;
+        add_run("reset",        5'b11110,            4);
+        add_run("gain release", 5'b01110,            3);
+        add_run("settle",       {1'b0, g, 3'b110},   cur_n_settle);
+        add_run("integrate",    {1'b0, g, 3'b010},   cur_n_int);
+        add_run("read",         {1'b0, g, 3'b001},   3);
+
+        for (int k = 0; k < runs; k++) begin
+            if (!have_sample)
+                next_sample();
+            if (seen !== run_levels[k]) begin
+                fail($sformatf("%s expected with levels %b, outputs are %b", run_name[k], run_levels[k], seen));
+                continue;
+            end
+
+            count = 0;
+            while (seen === run_levels[k] && count <= run_cycles[k] + 2) begin
+                count++;
+                next_sample();
+            end
+            if (count != run_cycles[k])
+                fail($sformatf("%s lasted %0d cycles, not %0d (then outputs %b)",
+                               run_name[k], count, run_cycles[k], seen));
+        end
+    endtask
+
+    // Check the frame that starts now with the settings it took, and drive the planned ones in the
+    // given cycle of it (0 is the first, -1 the last), so they belong to the frame after it
+    task automatic frame(input string label, input real light, input int change_cycle);
+        int change;
+        int reads;
+
+        frame_label = $sformatf("frame '%s' (gain_low %0d, n_int %0d, n_settle %0d)",
+                                label, cur_gain_low, cur_n_int, cur_n_settle);
+        iph   = light;
+        reads = cds_reads;
+
+        change = change_cycle;
+        if (change < 0)
+            change = frame_cycles() + change;
+
+        fork
+            check_frame();
+            begin
+                // the first sample of this frame may already be taken
+                repeat (change + (have_sample ? 0 : 1)) @(negedge clk);
+                #100;
+                gain_low = next_gain_low;
+                n_int    = next_n_int[7:0];
+                n_settle = next_n_settle[7:0];
+            end
+        join
+
+        // let the read's CDS sample land before the next frame
+        if (cds_reads != reads + 1)
+            fail($sformatf("%0d CDS samples taken in the frame, not 1", cds_reads - reads));
+        cur_gain_low = next_gain_low;
+        cur_n_int    = next_n_int;
+        cur_n_settle = next_n_settle;
+    endtask
+
+    // Assert rst_n a given time into the next frame, check that every switch closes, then release it
+    task automatic reset_in_frame(input string label, input int cycles_in, input real offset_ns);
+        frame_label = $sformatf("rst_n asserted %0d cycles and %0.0f ns into a frame, %s",
+                                cycles_in, offset_ns, label);
+        repeat (cycles_in + (have_sample ? 0 : 1)) @(negedge clk);
+        #(offset_ns);
+        rst_n = 1'b0;
+
+        #1;
+        if (unknown({rst, gain, sr, ss, valid}))
+            fail($sformatf("an output is unknown right after rst_n fell (%b)", {rst, gain, sr, ss, valid}));
+        else if ({rst, gain, sr, ss, valid} !== 5'b11110)
+            fail($sformatf("outputs are %b right after rst_n fell, not 11110", {rst, gain, sr, ss, valid}));
+
+        // hold reset over clock edges and take the planned settings meanwhile
+        for (int k = 0; k < 3; k++) begin
+            next_sample();
+            if (seen !== 5'b11110)
+                fail($sformatf("outputs are %b in reset, not 11110", seen));
+        end
+        apply_plan();
+
+        #250;
+        rst_n       = 1'b1;
+        have_sample = 0;
+        @(posedge clk);
+    endtask
+
+    // Compare a measured figure with its expected value
+    task automatic expect_near(input string what, input real value, input real expected, input real tolerance);
+        real error;
+
+        error = (value - expected) / expected;
+        if (error > tolerance || error < -tolerance)
+            fail($sformatf("%s is %0.4g against %0.4g expected (%0.1f%% off, %0.0f%% allowed)",
+                           what, value, expected, 100.0 * error, 100.0 * tolerance));
+        else
+            $display("  %s %0.4g, expected %0.4g", what, value, expected);
+    endtask
+
+    real hg_dark, hg_10, hg_20, hg_20_short, lg_dark, lg_20;
+
+    initial begin
+        #(TIME_LIMIT_NS);
+        fail("time-out, the bench did not finish");
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // Each plan() gives the settings that the following frame() drives in, so they belong to the
+    // frame after the one that frame() checks
+    initial begin
+        // Start with rst_n high so that asserting it is a negedge
+        plan(1'b0, 20, 30);
+        apply_plan();
+        #100;
+        rst_n = 1'b0;
+        repeat (2) @(negedge clk);
+        #250;
+        rst_n = 1'b1;
+        @(posedge clk);
+
+        // Typical settings, high then low gain
+        $display("typical frames");
+        plan(1'b0, 20, 30);
+        frame("first after reset", 20e-12, -1);
+        plan(1'b1, 20, 4);
+        frame("high gain", 20e-12, 12);
+        plan(1'b0, 20, 30);
+        frame("low gain", 20e-12, 5);
+
+        // Integration count at its ends
+        $display("n_int sweep");
+        plan(1'b0, 0, 30);
+        frame("typical", 0.0, -1);
+        plan(1'b0, 1, 30);
+        frame("n_int 0", 0.0, -1);
+        plan(1'b0, 255, 30);
+        frame("n_int 1", 0.0, -1);
+        plan(1'b1, 0, 4);
+        frame("n_int 255", 0.0, 100);
+        plan(1'b1, 255, 4);
+        frame("n_int 0, low gain", 0.0, -1);
+        plan(1'b0, 20, 0);
+        frame("n_int 255, low gain", 0.0, -1);
+
+        // Settle count at its ends
+        $display("n_settle sweep");
+        plan(1'b0, 20, 1);
+        frame("n_settle 0", 0.0, -1);
+        plan(1'b0, 20, 255);
+        frame("n_settle 1", 0.0, -1);
+        plan(1'b1, 20, 0);
+        frame("n_settle 255", 0.0, 200);
+        plan(1'b1, 20, 255);
+        frame("n_settle 0, low gain", 0.0, -1);
+        plan(1'b0, 0, 0);
+        frame("n_settle 255, low gain", 0.0, -1);
+        plan(1'b0, 1, 1);
+        frame("both 0", 0.0, -1);
+        plan(1'b0, 255, 255);
+        frame("both 1", 0.0, -1);
+        plan(1'b0, 20, 30);
+        frame("both 255", 0.0, -1);
+
+        // Settings changed right after a frame start must wait for the next frame
+        $display("settings changes");
+        plan(1'b1, 7, 2);
+        frame("change in the first cycle", 0.0, 0);
+        plan(1'b0, 20, 30);
+        frame("after a change in the first cycle", 0.0, 2);
+
+        // rst_n in mid-frame, then a whole frame
+        $display("rst_n in mid-frame");
+        plan(1'b0, 20, 30);
+        reset_in_frame("in integrate", 4 + 3 + 30 + 10, 300.0);
+        plan(1'b1, 20, 4);
+        frame("after reset in integrate", 20e-12, -1);
+        plan(1'b1, 20, 4);
+        reset_in_frame("in read, low gain", 4 + 3 + 4 + 20 + 1, 700.0);
+        plan(1'b0, 5, 30);
+        frame("after reset in read", 0.0, -1);
+        plan(1'b0, 20, 30);
+        reset_in_frame("in reset, with a new n_int", 2, 100.0);
+        plan(1'b0, 20, 30);
+        frame("after reset in reset", 0.0, -1);
+
+        // CDS output of the model at the typical settings
+        $display("channel model");
+        plan(1'b0, 20, 30);
+        frame("dark, high gain", 0.0, -1);
+        hg_dark = cds;
+        plan(1'b0, 20, 30);
+        frame("10 pA, high gain", 10e-12, -1);
+        hg_10 = cds;
+        plan(1'b0, 10, 30);
+        frame("20 pA, high gain", 20e-12, -1);
+        hg_20 = cds;
+        plan(1'b1, 20, 4);
+        frame("20 pA, high gain, n_int 10", 20e-12, -1);
+        hg_20_short = cds;
+        plan(1'b1, 20, 4);
+        frame("dark, low gain", 0.0, -1);
+        lg_dark = cds;
+        plan(1'b0, 20, 30);
+        frame("20 pA, low gain", 20e-12, -1);
+        lg_20 = cds;
+
+        frame_label = "channel model";
+        $display("  CDS outputs (mV) high gain dark %0.2f, 10 pA %0.2f, 20 pA %0.2f, 20 pA n_int 10 %0.2f; low gain dark %0.2f, 20 pA %0.2f",
+                 1e3 * hg_dark, 1e3 * hg_10, 1e3 * hg_20, 1e3 * hg_20_short, 1e3 * lg_dark, 1e3 * lg_20);
+        if (hg_20 <= 0.0)
+            fail($sformatf("CDS output at 20 pA, high gain is %0.4g V, not positive", hg_20));
+        expect_near("CDS output (V) at 20 pA, high gain", hg_20, 20e-12 * 20e-6 / CFB, 0.3);
+        expect_near("CDS output ratio of 20 pA to 10 pA", (hg_20 - hg_dark) / (hg_10 - hg_dark), 2.0, 0.1);
+        expect_near("CDS output ratio of n_int 20 to 10", (hg_20 - hg_dark) / (hg_20_short - hg_dark), 2.0, 0.1);
+
+        // Compare the gains with the model's own feedback capacitances, which come from the extracted
+        // T-network and lie some 14% apart in ratio from the drawn 1.915 fF and 20 fF
+        expect_near("CDS output ratio of low to high gain", (lg_20 - lg_dark) / (hg_20 - hg_dark),
+                    channel.cfb / channel.cf, 0.1);
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

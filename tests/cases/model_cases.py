@@ -1,0 +1,68 @@
+# Model parameter test cases
+#
+# Writes the model_* folders beside this file: ngspice-like logs of the block and switch decks with
+# round values, an OTA sweep whose gain is 40000 from 0.5 V to 2.5 V and 100 outside, and a follower
+# of gain 0.95 and offset 0.6 V that tops out at 3.1 V. Run: python3 tests/cases/model_cases.py
+
+from pathlib import Path
+
+cases = Path(__file__).resolve().parent
+
+BLOCKS = {
+    "tn_in_ff": 44.0, "tn_transfer_ff": 2.0, "tn_out_ff": 42.0, "tn_low_in_ff": 46.0,
+    "tn_low_transfer_ff": 24.0, "tn_low_out_ff": 304.0, "ota_gm_us": 120.0, "ota_go_ns": 3.0,
+    "ota_out_ff": 16.03, "ota_in_out_ff": 0.03, "ota_in_ff": 132.03, "cds_track_ff": 1030.0,
+    "cds_held_ff": 915.0,
+}
+SWITCHES = {
+    "release_in_closed_v": 0.9, "release_in_open_v": 0.9002, "release_t_closed_v": 0.9,
+    "release_t_open_v": 0.9005, "sr_low_v": 1.002, "sr_high_v": 1.399, "ss_low_v": 1.0005,
+    "ss_high_v": 1.3995, "in_low_v": 1.0, "in_high_v": 1.4, "hr_max_v": 1.65, "hs_max_v": 2.48,
+}
+
+
+def log(values, title, failed=()):
+    lines = ["", "Note: No compatibility mode selected!", "", f"Circuit: {title}", "",
+             "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", ""]
+    for name, value in values.items():
+        if name in failed:
+            lines.append(f"meas tran {name} find v(x) at=1e-05 failed!")
+        else:
+            lines.append(f"{name:<20s}=  {value:.6e}")
+    lines.append("Note: Simulation executed from .control section")
+    return "\n".join(lines) + "\n"
+
+
+def swing():
+    # inverting stage of gain 10 around 0.9 V: source, out, source, inn
+    rows, inn, out = [], 0.9 - 0.4 / 40000 - 0.5 / 100, 0.0
+    while out < 3.0:
+        rows.append((0.9 - (out - 0.9) / 10, out, 0.9 - (out - 0.9) / 10, inn))
+        step = 0.01
+        gain = 40000 if 0.5 <= out + step / 2 <= 2.5 else 100
+        out += step
+        inn -= step / gain
+    return "".join(f" {a:.10e}  {b:.10e}  {c:.10e}  {d:.10e} \n" for a, b, c, d in rows)
+
+
+def follower():
+    rows = []
+    for k in range(221):
+        level = 0.8 + 0.01 * k
+        rows.append((level, min(0.6 + 0.95 * level, 3.1)))
+    return "".join(f" {a:.10e}  {b:.10e} \n" for a, b in rows)
+
+
+def write(folder, blocks=BLOCKS, switches=SWITCHES, failed=(), swing_text=None, follower_text=None):
+    path = cases / folder
+    path.mkdir(exist_ok=True)
+    (path / "blocks.log").write_text(log(blocks, "channel blocks for the model parameters"))
+    (path / "switches.log").write_text(log(switches, "channel switches for the model parameters", failed))
+    (path / "ota_swing.txt").write_text(swing() if swing_text is None else swing_text)
+    (path / "follower.txt").write_text(follower() if follower_text is None else follower_text)
+
+
+write("model_good")
+write("model_failed_measure", failed=("sr_high_v",))
+write("model_garbled", swing_text=swing().replace("e-01", "e-0l", 3))
+write("model_negative_cap", blocks=BLOCKS | {"tn_transfer_ff": -2.0, "tn_low_transfer_ff": -24.0})

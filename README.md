@@ -69,23 +69,27 @@ signoff labels these rows "on the schematic" because those other blocks are sche
 schematic figures come from `signoff sim signoff/readout.toml frame signal linearity dark gain
 stability --schematic`, on the same cells with every block as its schematic. The range over the
 corners is given, with the corner of the figure nearest its limit. SNR and noise are estimates
-from .noise, because ngspice has no periodic noise analysis.
+from .noise, because ngspice has no periodic noise analysis. The model column is the channel
+model (model/channel.sv) under the real sequencer, with the parameters that the model bench takes
+from block simulations of the extracted cores at each corner (`make model-bench`, which runs
+`signoff sim signoff/readout.toml model` at each corner).
 
-| Figure | Limit | Schematic | Extracted | Nearest limit |
-|---|---|---|---|---|
-| CDS output, 20 pA over 20 us, high gain, under the sequencer, tt | 120 to 300 mV | 214.0 mV | 198.0 mV | tt |
-| The same at every corner | 120 to 300 mV | 198.2 to 239.2 mV | 183.6 to 219.7 mV | ss_cold |
-| CDS output, 20 pA, high gain (signal bench) | at least 120 mV | 199.5 to 240.5 mV | 184.8 to 220.8 mV | ss_cold |
-| SNR at 20 pA (estimate) | at least 15 (stretch 22) | 32.1 to 35.9 | 31.3 to 34.9 | ss_hot |
-| Read noise without shot noise (estimate) | stretch: at most 5 mV rms | 4.73 to 5.55 mV, missed | 4.50 to 5.27 mV, missed | tt |
-| Low-gain INL, 20 to 300 pA | at most 1% FS | 0.012% FS | 0.0078% FS | ff_cold |
-| Dark CDS output at 70 C | at most 30 mV | 3.8 mV | 2.6 mV | ff_cold |
-| Gain sigma, 20 mismatch samples at 70 C | at most 2% | 0.34% | 0.29% | tt |
-| Dark output under mismatch, every sample | at most 30 mV | 4.2 mV | 7.1 mV | tt, 70 C |
-| Reset-phase phase margin | at least 60 deg | 68.5 to 69.7 deg | 68.6 to 69.6 deg | ff_cold |
-| Supply power | at most 75 uW | 71.7 uW | 71.7 uW | tt |
-| Overloaded high-gain frame at 200 pA | at least 250 mV | 325.7 mV | 327.3 mV | ss_cold |
-| Held reset sample change over 20 us | at most 1 mV | 0.003 mV | 0.003 mV | ff_cold at 70 C |
+| Figure | Limit | Schematic | Extracted | Model | Nearest limit |
+|---|---|---|---|---|---|
+| CDS output, 20 pA over 20 us, high gain, under the sequencer, tt | 120 to 300 mV | 214.0 mV | 198.0 mV | 201.9 mV | tt |
+| The same at every corner | 120 to 300 mV | 198.2 to 239.2 mV | 183.6 to 219.7 mV | 182.0 to 219.3 mV | ss_cold |
+| Model against its bench's own transistor frame | at most 5% | | | 0.15 to 1.96% | tt |
+| CDS output, 20 pA, high gain (signal bench) | at least 120 mV | 199.5 to 240.5 mV | 184.8 to 220.8 mV | | ss_cold |
+| SNR at 20 pA (estimate) | at least 15 (stretch 22) | 32.1 to 35.9 | 31.3 to 34.9 | | ss_hot |
+| Read noise without shot noise (estimate) | stretch: at most 5 mV rms | 4.73 to 5.55 mV, missed | 4.50 to 5.27 mV, missed | | tt |
+| Low-gain INL, 20 to 300 pA | at most 1% FS | 0.012% FS | 0.0078% FS | | ff_cold |
+| Dark CDS output at 70 C | at most 30 mV | 3.8 mV | 2.6 mV | | ff_cold |
+| Gain sigma, 20 mismatch samples at 70 C | at most 2% | 0.34% | 0.29% | | tt |
+| Dark output under mismatch, every sample | at most 30 mV | 4.2 mV | 7.1 mV | | tt, 70 C |
+| Reset-phase phase margin | at least 60 deg | 68.5 to 69.7 deg | 68.6 to 69.6 deg | | ff_cold |
+| Supply power | at most 75 uW | 71.7 uW | 71.7 uW | | tt |
+| Overloaded high-gain frame at 200 pA | at least 250 mV | 325.7 mV | 327.3 mV | | ss_cold |
+| Held reset sample change over 20 us | at most 1 mV | 0.003 mV | 0.003 mV | | ff_cold at 70 C |
 
 Each drawn core also has a configuration of kind analog, which runs the kit's DRC deck, LVS and
 its rows with only that core extracted. Both end SIGNOFF PASS.
@@ -102,8 +106,13 @@ extracted gain sigma is not inflated by merged devices. Thirteen crossing corner
 outside CI with both cores extracted (doc/crossings.rst); no block failed there. At vdd 3.6 V
 the column takes up to 78.8 uW, which the specification's typical power row does not judge.
 
-The model, the sequencer's self-checking bench and the OpenROAD flow are not built yet, so those
-rows stand in signoff/pending with every other open item. With both cores extracted, one 64 us
+The sequencer passes its self-checking Icarus bench around the channel model with no failure and
+its reset test with no unknown output (`signoff sim signoff/readout.toml sequencer --corner tt`).
+Through the kit's stock OpenROAD flow (`make flow`, which runs flow/run.sh) it takes 249 cells
+and about 4,000 um2 in an 80 x 80 um core, is routed with no violation, and has a worst slack of
+0.29 ns at the slow corner and 0.11 ns at the fast corner with a 5% derate, both of them hold
+slack (`signoff sim signoff/readout.toml flow --corner tt`). doc/datasheet.rst begins from the
+noise budget and gives every figure corner by corner. With both cores extracted, one 64 us
 high-gain frame takes about 10 s on one core (`signoff sim signoff/readout.toml dark --corner
 tt -j 1`, 10.6 s wall with the model load).
 
@@ -117,12 +126,19 @@ tt -j 1`, 10.6 s wall with the model load).
 | `make pictures` | Renders the layout pictures in doc/ with KLayout's Python module |
 | `make design-checks` | Block checks at one corner (`CORNER=ss_cold` for another) |
 | `make crossings` | Every block check at the thirteen crossing corners, outside CI |
+| `make model-bench` | The model bench at each corner, into build/model/bench.CORNER |
+| `make model-records` | Model records too long for CI: transfer in both gains, CDS output against n_int, and the corners (build/model/*.csv) |
+| `make sequencer-bench` | The sequencer's self-checking bench and reset test in Icarus |
+| `make flow` | The sequencer through the kit's stock OpenROAD flow into build/flow, then timed at slow and fast |
+| `make noise-budget` | The datasheet's noise budget at tt and ss_hot, into build/noise_budget |
+| `make plots` | The datasheet's plots in doc/, from the noise-budget run and the model records |
 
-You need ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Icarus Verilog,
-Python 3, and `signoff`, the sign-off command of this machine. `make` puts numpy and pytest into
-build/venv from requirements.txt. signoff judges every row of the specification. Only a last
-line of SIGNOFF PASS is signed off. signoff/ota.toml and signoff/tnetwork.toml end SIGNOFF PASS,
-and signoff/readout.toml ends SIGNOFF OPEN, because the items in signoff/pending are still open.
+You need ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Icarus Verilog, Yosys,
+OpenROAD and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME` (platform ihp-sg13g2), KLayout's
+Python module for the layout pictures, Python 3, and `signoff`, the sign-off command of this
+machine. `make` puts numpy, pytest and matplotlib into build/venv from requirements.txt. signoff
+judges every row of the specification. Only a last line of SIGNOFF PASS is signed off.
+signoff/pending lists what is still open.
 
 ## Files
 
@@ -131,8 +147,10 @@ and signoff/readout.toml ends SIGNOFF OPEN, because the items in signoff/pending
 | cells/ | One block a file: ota, tnetwork, cds, follower, bias, level_shifter, and channel.spice, which connects them |
 | layout/ | Magic scripts of the OTA and the T-network, and the picture script |
 | benches/ | ngspice decks, the detector model, the sequencer's co-simulation include, and the design and crossing configurations |
-| rtl/ | The sequencer and its d_cosim wrapper |
-| readout/ | Measurement code: CDS noise weighting, linearity fit, operating-point check |
+| rtl/ | The sequencer, its d_cosim wrapper, its self-checking testbench and its reset test |
+| model/ | Real-number model of the channel and its frame testbench |
+| flow/ | The sequencer's OpenROAD flow configuration, constraints, run script and timing script |
+| readout/ | Measurement code: CDS noise weighting, linearity fit, operating-point check, model parameters and bench, noise budget, flow reports, plots |
 | tests/ | pytest tests, their cases, and planted faults |
 | signoff/ | readout.toml, ota.toml, tnetwork.toml, the locked limits, and pending |
-| doc/ | Design review, design failure notes, crossing corners, layout pictures |
+| doc/ | Datasheet, design review, design failure notes, crossing corners, plots and layout pictures |
