@@ -82,8 +82,9 @@ run is named.
      - One 64 us high-gain frame takes about 10 s on one core at tt with both cores extracted
        (``signoff sim signoff/readout.toml dark --corner tt -j 1``). gain_sigma and
        dark_mismatch share one set of 20 samples.
-     - ``signoff run`` of readout.toml, ota.toml and tnetwork.toml, one after the other with
-       ``-j 6`` on 8 cores, took 1 min 49 s in all; ``make crossings`` (91 runs) took 9 min on
+     - ``.ci/run`` on a clean clone, which runs ``signoff run`` on readout.toml (with the model
+       bench, the sequencer bench, the flow and three faults), ota.toml and tnetwork.toml with
+       ``-j 8`` on 8 cores, took 2 min 44 s in all; ``make crossings`` (91 runs) took 9 min on
        one core
    * - R9
      - Both samples hold photocharge, so mismatch between the two sample paths enters the gain
@@ -137,7 +138,8 @@ run is named.
      - sr_step bench; the model row at every corner, which carries the term (error 0.15 to
        1.96%, ``make model-bench``); the model's n_int record (``make model-records``, tt), where
        the output per cycle is 2.5% above that of 20 cycles at 10 cycles and 1.7% below it at 40
-       cycles (doc/datasheet.rst)
+       cycles (doc/datasheet.rst), against 3.6% and 2.0% in scratch transistor frames at tt
+       (not kept)
    * - R15
      - signoff refuses a dark output under 1 mV as a figure without its unit prefix.
      - low
@@ -177,7 +179,8 @@ run is named.
      - The model bench takes every parameter from block simulations of the netlist at the
        corner that it runs, and fixes none of them in the model.
      - planted fault sample_cap_decimal, Cs drawn 81.1 um square in place of 8.11 um (about
-       10 pF): the cds_high_gain row reads 73.65 mV against 120 mV at tt (caught); on a patched
+       10 pF): the cds_high_gain row reads 60.9 mV at ss_hot and 96.3 mV at best against 120 mV
+       (caught at every corner); on a patched
        copy the model bench at tt reads 84.7 mV from the model and 73.8 mV from the transistors
        (error 14.8%), against 201.9 and 198.0 mV without the fault
    * - R20

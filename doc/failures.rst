@@ -202,8 +202,12 @@ OTA's in-to-out coupling and the join estimate of cells/channel.spice added to C
 The model reads 1.96% above the transistors at tt and under 0.9% at the other corners. At tt the
 transistor ramp's steady slope is about 1.2% under the model's. An AC run of the whole CTIA loop
 at tt gave an effective Cfb of 2.06 to 2.08 fF, against the model's 2.027 fF with its loop-gain
-loss, and the T-network's own Cfb does not move with the output level. The cause was not found,
-and the error stays inside the 5% of the model row.
+loss, and the T-network's own Cfb does not move with the output level. Scratch runs of the
+bench's transistor frame deck at tt with 0 and 5 pA (not kept) read -4.8 mV in the dark, against
+-2.2 mV in the model, so 2.6 mV of the 3.9 mV error at 20 pA is the dark offset. The model takes
+its sampling pedestals from switch runs with a 1 kOhm source, which is the likely cause, but it
+was not changed. The rest is the slope, 1.2% high. The error stays inside the 5% of the model
+row.
 
 Noise budget with Cr off the load
 ---------------------------------

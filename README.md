@@ -71,8 +71,8 @@ stability --schematic`, on the same cells with every block as its schematic. The
 corners is given, with the corner of the figure nearest its limit. SNR and noise are estimates
 from .noise, because ngspice has no periodic noise analysis. The model column is the channel
 model (model/channel.sv) under the real sequencer, with the parameters that the model bench takes
-from block simulations of the extracted cores at each corner (`make model-bench`, which runs
-`signoff sim signoff/readout.toml model` at each corner).
+from block simulations of the extracted cores at each corner, from the model row of the same
+`signoff run signoff/readout.toml` (`make model-bench` gives the same figures).
 
 | Figure | Limit | Schematic | Extracted | Model | Nearest limit |
 |---|---|---|---|---|---|
@@ -111,7 +111,13 @@ its reset test with no unknown output (`signoff sim signoff/readout.toml sequenc
 Through the kit's stock OpenROAD flow (`make flow`, which runs flow/run.sh) it takes 249 cells
 and about 4,000 um2 in an 80 x 80 um core, is routed with no violation, and has a worst slack of
 0.29 ns at the slow corner and 0.11 ns at the fast corner with a 5% derate, both of them hold
-slack (`signoff sim signoff/readout.toml flow --corner tt`). doc/datasheet.rst begins from the
+slack (`signoff sim signoff/readout.toml flow --corner tt`, and the same in `signoff run
+signoff/readout.toml`). signoff/readout.toml, signoff/ota.toml and signoff/tnetwork.toml all end
+SIGNOFF PASS, and `.ci/run` took 2 min 44 s on a clean clone on 8 cores. Four planted faults
+are caught: the long reset switch (phase margin 40.0 degrees at ss_hot), a C2 unit moved beside
+Cf in the layout (0.535 fF from in to out), a CDS sample capacitor drawn with its sides ten times too long
+(high-gain CDS output 60.9 mV at ss_hot) and sequencer settings latched through reset (7
+failures). doc/datasheet.rst begins from the
 noise budget and gives every figure corner by corner. With both cores extracted, one 64 us
 high-gain frame takes about 10 s on one core (`signoff sim signoff/readout.toml dark --corner
 tt -j 1`, 10.6 s wall with the model load).
