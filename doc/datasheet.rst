@@ -2,7 +2,8 @@ Readout channel datasheet
 =========================
 
 The channel reads one column of a low-light image sensor on IHP SG13G2. A CTIA with T-network
-feedback (high-gain Cfb 1.97 fF extracted) holds the photodiode at vref and integrates its
+feedback (high-gain Cfb 1.97 fF at tt, extracted, from the coupling bench of ``signoff run
+signoff/tnetwork.toml``) holds the photodiode at vref and integrates its
 current, and a two-capacitor CDS stores the ramp at two instants Ts = 20 us apart. The next stage
 reads outs - outr. Every figure on this page names the run that made it and says whether it comes
 from the schematic, from the extracted OTA and T-network (the other blocks stay schematics), or
@@ -263,7 +264,8 @@ switch.
      - Reset switch across the T-network (in to out)
    * - gain
      - input
-     - Gain switch across C2. Closed for low gain (Cf alone, 24.1 fF extracted).
+     - Gain switch across C2. Closed for low gain (Cf alone, 24.1 fF at tt, extracted, from the same coupling
+       bench).
    * - sr
      - input
      - Reset-sample switch onto Cr. Its shifter runs from vclamp, so hr can't follow out above

@@ -114,7 +114,7 @@ and about 4,000 um2 in an 80 x 80 um core, is routed with no violation, and has 
 slack (`signoff sim signoff/readout.toml flow --corner tt`, and the same in `signoff run
 signoff/readout.toml`). signoff/readout.toml, signoff/ota.toml and signoff/tnetwork.toml all end
 SIGNOFF PASS, and `.ci/run` took 2 min 44 s on a clean clone on 8 cores. Four planted faults
-are caught: the long reset switch (phase margin 40.0 degrees at ss_hot), a C2 unit moved beside
+are caught in those runs (faults of readout.toml and tnetwork.toml): the long reset switch (phase margin 40.0 degrees at ss_hot), a C2 unit moved beside
 Cf in the layout (0.535 fF from in to out), a CDS sample capacitor drawn with its sides ten times too long
 (high-gain CDS output 60.9 mV at ss_hot) and sequencer settings latched through reset (7
 failures). doc/datasheet.rst begins from the
