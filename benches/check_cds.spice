@@ -72,6 +72,9 @@ RIN_D in_d_drive in_d 1k
 XFR_D vdd 0 hr_d outr_d vb follower
 XFS_D vdd 0 hs_d outs_d vb follower
 
+* Kit MIM units with their series resistors raised, before any analysis
+.include mim_series.spice
+
 .control
 set num_threads=1
 option noinit

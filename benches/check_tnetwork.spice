@@ -40,6 +40,9 @@ RGAIN_B gain_b_drive gain_b 10k
 ITHERM 0 therm 1m
 RTHERM therm 0 1k tc1=1e-3
 
+* Kit MIM units with their series resistors raised, before any analysis
+.include mim_series.spice
+
 .control
 set num_threads=1
 option noinit

@@ -25,6 +25,9 @@ VOUT_BACK out_back 0 0.9
 RDC_OPEN xopen.t out_open 1e12 noisy=0
 RDC_BACK xback.t out_back 1e12 noisy=0
 
+* Kit MIM units with their series resistors raised, before any analysis
+.include mim_series.spice
+
 .control
 set num_threads=1
 save i(vin_open) i(vin_closed) i(vout_back) v(xopen.t) v(xclosed.t) v(xback.t)

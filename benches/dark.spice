@@ -6,6 +6,9 @@ Readout channel dark frame
 Vlight light 0 0
 Vgl gl_src 0 0
 
+* Kit MIM units with their series resistors raised, before any analysis
+.include mim_series.spice
+
 .control
 save v(outs) v(outr) v(valid)
 tran 20n 64u 0 50n uic

@@ -6,6 +6,9 @@ Readout channel frame sequence
 Vlight light 0 pwl(0 200 97u 200 97.1u 20)
 Vgl gl_src 0 pwl(0 {vddd} 20u {vddd} 20.01u 0)
 
+* Kit MIM units with their series resistors raised, before any analysis
+.include mim_series.spice
+
 .control
 save v(outs) v(outr) v(valid) v(ss) v(xch.out) v(xch.hr) v(vdd_src) v(vddd_src) i(vdd) i(vddd)
 tran 20n 158u 0 50n uic

@@ -6,6 +6,9 @@ Readout channel column gain
 Vlight light 0 pwl(0 0 63.5u 0 63.6u 20)
 Vgl gl_src 0 0
 
+* Kit MIM units with their series resistors raised, before any analysis
+.include mim_series.spice
+
 .control
 save v(outs) v(outr) v(valid)
 tran 20n 124u 0 50n uic

@@ -6,6 +6,9 @@ Readout channel low-gain linearity
 Vlight light 0 pwl(0 20 37u 20 37.1u 76 71u 76 71.1u 132 105u 132 105.1u 188 139u 188 139.1u 244 173u 244 173.1u 300)
 Vgl gl_src 0 {vddd}
 
+* Kit MIM units with their series resistors raised, before any analysis
+.include mim_series.spice
+
 .control
 save v(outs) v(outr) v(valid) v(light)
 tran 20n 207u 0 50n uic

@@ -33,6 +33,9 @@ Rdc_hr xch.out xch.hr {sr_open > 0.5 ? 1e12 : 1e30} noisy=0
 Inoise 0 pd dc 0 ac 1
 .nodeset v(pd)=0.9 v(xch.out)=0.9 v(xch.xtnet.t)=0.9
 
+* Kit MIM units with their series resistors raised, before any analysis
+.include mim_series.spice
+
 .control
 set num_threads=1
 set filetype=ascii

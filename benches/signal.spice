@@ -27,6 +27,9 @@ Inoise 0 pd dc 0 ac 1
 * start the operating point search of the integrator at its reference level
 .nodeset v(pd)=0.9 v(xch.out)=0.9 v(xch.xtnet.t)=0.9
 
+* Kit MIM units with their series resistors raised, before any analysis
+.include mim_series.spice
+
 .control
 * operating point, checked by the post script
 * With the extracted OTA at ff and 70 C, every stepping method failed from the default start and

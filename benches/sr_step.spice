@@ -16,6 +16,9 @@ Xch vdd vddd 0 iref vref pd rst gain sr ss outr outs channel
 Cload_r outr 0 1p
 Cload_s outs 0 1p
 
+* Kit MIM units with their series resistors raised, before any analysis
+.include mim_series.spice
+
 .control
 save v(outs) v(outr) v(valid) v(sr) v(ss) v(xch.out)
 

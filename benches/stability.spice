@@ -35,6 +35,9 @@ Xdet pd light 0 detector
 Vinj pd inn dc 0 ac 0
 Iinj 0 inn dc 0 ac 0
 
+* Kit MIM units with their series resistors raised, before any analysis
+.include mim_series.spice
+
 .control
 save v(pd) v(inn) i(vinj) v(out)
 op

@@ -67,6 +67,12 @@ def write_sequencer(run_dir):
     (run_dir / "sequencer.spice").write_text(text)
 
 
+def write_mim_series(run_dir):
+    """Copy the MIM series include with the project's root written out, as signoff does for its decks."""
+    text = (ROOT / "benches" / "mim_series.spice").read_text().replace("$ROOT", str(ROOT))
+    (run_dir / "mim_series.spice").write_text(text)
+
+
 def model_frame(vvp, params_file, run_dir, log_name="model.log", settings=(), quiet=False):
     """CDS output of the model's last frame, mV."""
     command = ["vvp", "-n", vvp, f"+model_params={params_file}", *settings]
@@ -103,6 +109,7 @@ def main():
         run_dir / "sequencer.iverilog.log", run_dir)
     compile_model(run_dir / MODEL_VVP, run_dir)
     write_sequencer(run_dir)
+    write_mim_series(run_dir)
 
     # Simulate the blocks
     for deck in ("blocks", "switches", "frame"):

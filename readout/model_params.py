@@ -6,6 +6,7 @@ from pathlib import Path
 
 from readout import ReadoutError
 from readout.runlog import RunLog
+from readout.wrdata import WrdataError, read_table
 
 # Detector bench model (benches/detector.spice)
 DETECTOR_CAPACITANCE = 1.3e-12
@@ -48,30 +49,11 @@ class ModelParamError(ReadoutError):
 
 
 def read_columns(path, columns):
-    """Rows of a wrdata file with the given number of columns."""
-    path = Path(path)
+    """Rows of a wrdata sweep with the given number of columns."""
     try:
-        lines = path.read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise ModelParamError(f"cannot read {path}: {error.strerror or error}") from None
-
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != columns:
-            raise ModelParamError(f"{path} line {number}: {len(fields)} columns, expected {columns}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise ModelParamError(f"{path} line {number}: not a row of numbers: {line.strip()!r}") from None
-        if not all(map(math.isfinite, row)):
-            raise ModelParamError(f"{path} line {number}: value is not finite")
-        rows.append(row)
-    if len(rows) < 3:
-        raise ModelParamError(f"{path} holds {len(rows)} rows, too few for a sweep")
-    return rows
+        return read_table(path, columns, header="none", min_rows=3).tolist()
+    except WrdataError as error:
+        raise ModelParamError(str(error)) from None
 
 
 def follower_fit(rows, low=FOLLOWER_FIT_V[0], high=FOLLOWER_FIT_V[1]):

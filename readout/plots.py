@@ -10,6 +10,7 @@ import numpy as np
 
 from readout import ReadoutError
 from readout.cds_noise import weight
+from readout.wrdata import read_vectors
 
 FRAME_VECTORS = ("v(xch.out)", "v(xch.hr)", "v(xch.hs)", "cds", "v(rst)", "v(gain)", "v(sr)", "v(ss)")
 SPECTRUM_GROUPS = ("input_pair", "folding_sinks", "pmos_mirror", "bias", "bench_rref")
@@ -30,30 +31,7 @@ class PlotError(ReadoutError):
 
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file with vector names, one (time, value) pair per vector."""
-    path = Path(path)
-    try:
-        lines = path.read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror or error}") from None
-    if not lines:
-        raise PlotError(f"{path} is empty")
-
-    header = lines[0].split()
-    expected = [field for name in names for field in ("time", name)]
-    if [field.lower() for field in header] != expected:
-        raise PlotError(f"{path}: columns are {' '.join(header)}, expected {' '.join(expected)}")
-    try:
-        table = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise PlotError(f"{path}: a row is not numeric") from None
-    if table.ndim != 2 or table.shape[1] != len(expected) or table.shape[0] < 2:
-        raise PlotError(f"{path}: expected rows of {len(expected)} numbers")
-    if not np.all(np.isfinite(table)):
-        raise PlotError(f"{path}: a value is not finite")
-    time = table[:, 0]
-    if not np.array_equal(table[:, 0::2], np.repeat(time[:, None], len(names), axis=1)):
-        raise PlotError(f"{path}: the time columns differ")
-    return time, {name: table[:, 2 * i + 1] for i, name in enumerate(names)}
+    return read_vectors(path, names, header="required", min_rows=2)
 
 
 def read_csv(path, columns, text_columns=()):

@@ -11,11 +11,12 @@ from readout import ReadoutError
 from readout import operating_point
 from readout.cds_noise import cds_variance
 from readout.runlog import read_values
+from readout.wrdata import read_vectors
 
 ELEMENTARY_CHARGE = 1.602176634e-19
 
 LOG_NAMES = ("cds_mv", "ts_us", "iph_pa", "idark_fa", "op_out_v", "op_in_v", "op_vref_v")
-NOISE_COLUMNS = ("frequency", "onoise_spectrum", "frequency", "inoise_spectrum")
+NOISE_VECTORS = ("onoise_spectrum", "inoise_spectrum")
 
 ESTIMATE_NOTE = ("note: noise figures are estimates from .noise weighted by |2 sin(pi f Ts)|^2, "
                  "because ngspice has no periodic noise analysis")
@@ -25,56 +26,10 @@ class NoiseFileError(ReadoutError):
     pass
 
 
-def _numeric(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
-
-
 def read_noise_spectrum(path):
     """Frequency (Hz), onoise (V/rtHz) and inoise (A/rtHz) from a wrdata file of four columns."""
-    path = Path(path)
-    try:
-        lines = path.read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise NoiseFileError(f"cannot read {path}: {error.strerror or error}") from None
-
-    rows = []
-    header_seen = False
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-
-        # check the vector names that wr_vecnames puts on the first line
-        if not rows and not header_seen and not _numeric(fields[0]):
-            if [field.lower() for field in fields] != list(NOISE_COLUMNS):
-                raise NoiseFileError(f"{path} line {number}: columns are {' '.join(fields)}, "
-                                     f"expected {' '.join(NOISE_COLUMNS)}")
-            header_seen = True
-            continue
-
-        if len(fields) != len(NOISE_COLUMNS):
-            raise NoiseFileError(f"{path} line {number}: {len(fields)} columns, expected "
-                                 f"{' '.join(NOISE_COLUMNS)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise NoiseFileError(f"{path} line {number}: not a row of numbers: {line.strip()!r}") from None
-        if not all(map(math.isfinite, row)):
-            raise NoiseFileError(f"{path} line {number}: value is not finite: {line.strip()!r}")
-        rows.append(row)
-
-    if not rows:
-        raise NoiseFileError(f"{path} holds no spectrum")
-    table = np.array(rows)
-    freq, onoise, freq_again, inoise = table.T
-
-    # check that both frequency columns agree
-    if not np.allclose(freq, freq_again, rtol=1e-9, atol=0):
-        raise NoiseFileError(f"{path}: the frequency columns of onoise and inoise differ")
+    freq, vectors = read_vectors(path, NOISE_VECTORS, scale="frequency")
+    onoise, inoise = vectors["onoise_spectrum"], vectors["inoise_spectrum"]
     if np.any(onoise < 0) or np.any(inoise <= 0):
         raise NoiseFileError(f"{path}: onoise must not be negative and inoise must be positive")
     return freq, onoise, inoise

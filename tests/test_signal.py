@@ -159,7 +159,7 @@ def test_noise_file_with_text_in_a_row_fails(tmp_path):
 
 def test_empty_noise_file_fails(tmp_path):
     (tmp_path / "noise.txt").write_text("\n")
-    with pytest.raises(ReadoutError, match="no spectrum"):
+    with pytest.raises(ReadoutError, match="holds 0 rows"):
         read_noise_spectrum(tmp_path / "noise.txt")
 
 

@@ -75,6 +75,8 @@ Xfollow vdd 0 follow_in follow_out iref follower
 Vfollow_in follow_in 0 1.1
 Cfollow follow_out 0 1p
 
+* Kit MIM units with their series resistors raised, before any analysis
+.include $RUN/mim_series.spice
 
 .control
 set num_threads=1

@@ -22,6 +22,9 @@ Cload_s outs 0 1p
 Vlight light 0 20
 Vgl gl_src 0 0
 
+* Kit MIM units with their series resistors raised, before any analysis
+.include $RUN/mim_series.spice
+
 .control
 set num_threads=1
 save v(outs) v(outr) v(valid) v(xch.out)

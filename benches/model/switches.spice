@@ -53,6 +53,9 @@ Xfs_clamp vdd 0 clamp_hs fs_clamp iref follower
 Vclamp clamp_src 0 pwl(0 1.0 1u 1.0 5u 2.7)
 Rclamp clamp_src clamp_in 1k
 
+* Kit MIM units with their series resistors raised, before any analysis
+.include $RUN/mim_series.spice
+
 .control
 set num_threads=1
 tran 2n 10u
