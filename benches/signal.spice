@@ -49,6 +49,8 @@ wrdata noise.txt onoise_spectrum inoise_spectrum
 * transient frame
 alterparam noise_op=0
 reset
+* raise the MIM series resistors again, since reset restores them
+source mim_alter.cmd
 option gmin=1e-12
 save v(outs) v(outr) v(valid) v(ss) v(sr) v(xch.hr)
 tran 20n 64u 0 50n

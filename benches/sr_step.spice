@@ -44,6 +44,8 @@ print cds_mv ts_us
 * rerun it with sr closed to the end
 alterparam sr_closed=1
 reset
+* raise the MIM series resistors again, since reset restores them
+source mim_alter.cmd
 tran 20n 64u 0 50n
 meas tran t_ss_closed when v(ss)=0.5 fall=1
 meas tran out_before_closed find v(xch.out) at=$&tran1.t_before

@@ -15,6 +15,7 @@ from readout import ReadoutError
 KIT_OHMS = 0.055
 SERIES_OHMS = 10.0
 MODEL = "cmim_core"
+ROOT = Path(__file__).resolve().parent.parent
 
 _LINE = re.compile(r"\s*\d+\s*:\s*(.*)")
 _PRINTED = re.compile(r"\s*@(\S+)\[resistance\]\s*=\s*(\S+)\s*$", re.I)
@@ -71,8 +72,11 @@ def units(listing, source="listing"):
     return found
 
 
-def alter_script(found, altered, ohms=SERIES_OHMS):
-    """ngspice script that alters every unit's resistor and prints it back into the file altered."""
+def alter_script(found, altered, ohms=SERIES_OHMS, listing="mim_listing.txt", checked="mim_checked.cmd"):
+    """ngspice script that alters every unit's resistor, prints each back into altered and checks them.
+
+    A deck sources it again after every reset, because reset restores the netlist's values.
+    """
     lines = ["*ng_script"]
     for resistor, value in found:
         if abs(value - KIT_OHMS) > 1e-9:
@@ -80,6 +84,9 @@ def alter_script(found, altered, ohms=SERIES_OHMS):
         lines.append(f"alter @{resistor}[resistance]={ohms:g}")
     for index, (resistor, value) in enumerate(found):
         lines.append(f"print @{resistor}[resistance] {'>' if index == 0 else '>>'} {altered}")
+    lines.append(f"shell PYTHONPATH={ROOT} {sys.executable or 'python3'} -m readout.mim_series check "
+                 f"{listing} {altered} {checked} --ohms {ohms:g}")
+    lines.append(f"source {checked}")
     return "\n".join(lines) + "\n"
 
 
@@ -109,11 +116,18 @@ def read_text(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Alter or check the series resistors of cap_cmim units")
-    parser.add_argument("step", choices=("alter", "check"))
-    parser.add_argument("listing", help="output of 'listing expand'")
-    parser.add_argument("altered", help="resistances printed back after the alter")
-    parser.add_argument("script", help="ngspice script to write, which the deck sources")
-    parser.add_argument("--ohms", type=float, default=SERIES_OHMS)
+    steps = parser.add_subparsers(dest="step", required=True)
+    alter = steps.add_parser("alter", help="write the script that alters and checks every unit")
+    alter.add_argument("listing", help="output of 'listing expand'")
+    alter.add_argument("altered", help="file for the resistances printed back")
+    alter.add_argument("script", help="ngspice script to write, which the deck sources")
+    alter.add_argument("--checked", default="mim_checked.cmd", help="script that the check writes")
+    check = steps.add_parser("check", help="check the printed resistances of every unit")
+    check.add_argument("listing", help="output of 'listing expand'")
+    check.add_argument("altered", help="resistances printed back after the alter")
+    check.add_argument("script", help="ngspice script to write, which the deck sources")
+    for step in (alter, check):
+        step.add_argument("--ohms", type=float, default=SERIES_OHMS)
     args = parser.parse_args(argv)
 
     # Leave no script behind on failure, so that the deck's source fails as well
@@ -123,7 +137,7 @@ def main(argv=None):
         listing = read_text(args.listing)
         found = units(listing, args.listing)
         if args.step == "alter":
-            text = alter_script(found, args.altered, args.ohms)
+            text = alter_script(found, args.altered, args.ohms, args.listing, args.checked)
         else:
             text = check_script(found, read_text(args.altered), args.ohms, args.altered)
         script.write_text(text)

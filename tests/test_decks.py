@@ -1,0 +1,42 @@
+# Bench deck rules
+
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+# Decks that simulate a block holding cap_cmim units, signed off or not
+MIM_DECKS = sorted(
+    path for path in [*BENCHES.glob("*.spice"), *BENCHES.glob("model/*.spice")]
+    if re.search(r"(?m)^\.control", path.read_text())
+    and (re.search(r"(?im)^\s*x\S*\s.*\b(channel|tnetwork|cds|bias)\s*($|\s)", path.read_text())
+         or re.search(r"(?m)^\.include\s+column\.spice", path.read_text()))
+)
+
+
+def test_the_mim_decks_are_found():
+    names = {str(path.relative_to(BENCHES)) for path in MIM_DECKS}
+    assert {"frame.spice", "signal.spice", "dark.spice", "gain.spice", "linearity.spice", "stability.spice",
+            "model/blocks.spice", "model/switches.spice", "model/frame.spice"} <= names
+
+
+@pytest.mark.parametrize("deck", MIM_DECKS, ids=lambda path: str(path.relative_to(BENCHES)))
+def test_every_mim_deck_raises_the_series_resistors_before_its_control(deck):
+    text = deck.read_text()
+    include = re.search(r"(?m)^\.include\s+\S*mim_series\.spice\s*$", text)
+    control = re.search(r"(?m)^\.control", text)
+    assert include, f"{deck.name} holds MIM units but does not include mim_series.spice"
+    assert include.start() < control.start()
+
+
+@pytest.mark.parametrize("deck", MIM_DECKS, ids=lambda path: str(path.relative_to(BENCHES)))
+def test_every_reset_is_followed_by_the_alter_again(deck):
+    lines = [line.strip() for line in deck.read_text().splitlines()]
+    code = [line for line in lines if line and not line.startswith("*")]
+    for index, line in enumerate(code):
+        if line.lower() == "reset":
+            assert index + 1 < len(code) and code[index + 1] == "source mim_alter.cmd", \
+                f"{deck.name}: reset restores the kit's 55 mOhm, so source mim_alter.cmd must follow it"
