@@ -23,7 +23,7 @@ XMP3 vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=10u ng=1
 * vclamp supplies the sr level shifter. It sits one replica sr threshold above two diodes, so hr
 * can't follow an overloaded CTIA above about 1.5 to 1.8 V, and nothing loads hr while it holds.
 XMP4 vclamp vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1
-XMN4 vclamp vclamp knee vss sg13_hv_nmos w=4u l=0.45u ng=1 $ replica of the sr switch
+XMN4 vclamp vclamp knee vss sg13_hv_nmos w=4u l=0.45u ng=1 $ threshold replica of the sr switch, at twice its width
 XMN5 knee knee knee2 vss sg13_hv_nmos w=2u l=1u ng=1
 XMN6 knee2 knee2 vss vss sg13_hv_nmos w=2u l=1u ng=1
 XC1 vclamp vss cap_cmim w=10u l=10u $ holds vclamp while the shifter switches

@@ -4,9 +4,10 @@
 
 * Reset sample
 * The sr dummy cancels the overlap charge only if sr_b swings to the same capped level as sr.
-* An sr_b swinging to full vdd leaves about 50 mV on hr at tt.
-XMSR in sr hr vss sg13_hv_nmos w=4u l=0.45u ng=1 $ 116 kOhm at 1.3 V with a 2.2 V gate at ss_cold, 0.14 mV of lag on a 10 mV/us ramp
-XMSR_DUMMY hr sr_b hr vss sg13_hv_nmos w=2u l=0.45u ng=1 $ half size
+* At turn-off the main switch gives more than half its channel charge to the CTIA side, and a
+* half-size dummy leaves hr several mV high when cold, so the dummy is a little under half.
+XMSR in sr hr vss sg13_hv_nmos w=2u l=0.45u ng=1 $ 175 kOhm at 1.3 V with a 2.2 V gate at ss_cold, 0.21 mV of lag on a 10 mV/us ramp, and no wider because the corner spread of its injection grows with it
+XMSR_DUMMY hr sr_b hr vss sg13_hv_nmos w=0.95u l=0.45u ng=1 $ 0.475 of the main switch, hr pedestal within 1 mV from -20 to 70 C at every corner
 XCR hr vss cap_cmim w=8.11u l=8.11u $ 100 fF, kT/C of 0.2 mV rms
 
 * Signal sample
