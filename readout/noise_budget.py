@@ -12,7 +12,8 @@ from readout import ReadoutError
 from readout import operating_point
 from readout.cds_noise import cds_variance
 from readout.runlog import read_values
-from readout.signal import ELEMENTARY_CHARGE, ESTIMATE_NOTE, read_noise_spectrum
+from readout.signal import (ESTIMATE_NOTE, conversion_gain, poisson_shot, read_noise_spectrum,
+                            stationary_shot)
 
 BOLTZMANN = 1.380649e-23
 
@@ -305,10 +306,11 @@ def budget(values, freq, onoise, inoise, spectra, open_onoise):
     kelvin = values["temp_c"] + 273.15
     ktc = 1e3 * math.sqrt(sum(BOLTZMANN * kelvin / c for c in HOLD_CAPACITANCE_F))
 
-    # detector shot noise through the simulated transimpedance
-    transimpedance_variance = cds_variance(freq, np.asarray(onoise) / np.asarray(inoise), ts)
-    photo = 1e3 * math.sqrt(2 * ELEMENTARY_CHARGE * values["iph_pa"] * 1e-12 * transimpedance_variance)
-    dark = 1e3 * math.sqrt(2 * ELEMENTARY_CHARGE * values["idark_fa"] * 1e-15 * transimpedance_variance)
+    # detector shot noise, a Poisson count through the measured conversion gain
+    volts_per_electron = conversion_gain(values["cds_mv"], values["iph_pa"], ts)
+    photo = 1e3 * poisson_shot(volts_per_electron, values["iph_pa"] * 1e-12, ts)
+    dark = 1e3 * poisson_shot(volts_per_electron, values["idark_fa"] * 1e-15, ts)
+    stationary = 1e3 * stationary_shot(freq, onoise, inoise, values["iph_pa"] * 1e-12 + values["idark_fa"] * 1e-15, ts)
 
     total = math.sqrt(read**2 + photo**2 + dark**2)
     figures = {
@@ -321,6 +323,9 @@ def budget(values, freq, onoise, inoise, spectra, open_onoise):
         "read_noise_sr_open_mv": 1e3 * math.sqrt(cds_variance(freq, open_onoise, ts)),
         "shot_photo_mv": photo,
         "shot_dark_mv": dark,
+        "shot_stationary_mv": stationary,
+        "conversion_gain_uv_per_e": 1e6 * volts_per_electron,
+        "read_noise_e": 1e-3 * read / volts_per_electron,
         "total_noise_mv": total,
         "snr": values["cds_mv"] / total,
     }

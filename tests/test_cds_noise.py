@@ -132,3 +132,46 @@ def test_bad_spectrum_is_rejected(case):
     freq, density, ts = bad_spectra()[case]
     with pytest.raises(SpectrumError):
         cds_variance(freq, density, ts)
+
+
+def lagging_integrator_variance(current, capacitance, tau, ts):
+    return Q * current * (ts - tau * (1 - np.exp(-ts / tau))) / capacitance**2
+
+
+@pytest.mark.parametrize("tau", [0.5e-6, 2e-6, 6e-6])
+def test_white_current_through_a_lagging_integrator(tau):
+    # H = 1/(sC(1 + s tau)), whose CDS variance is q I (Ts - tau (1 - exp(-Ts/tau)))/C^2
+    current, capacitance = 20e-12, 2e-15
+    freq = np.geomspace(1e-4 / TS, 1e5 / TS, 9 * 200 + 1)
+    omega = 2 * np.pi * freq
+    density = np.sqrt(2 * Q * current) / (omega * capacitance * np.sqrt(1 + (omega * tau) ** 2))
+    expected = lagging_integrator_variance(current, capacitance, tau, TS)
+    assert cds_variance(freq, density, TS) == pytest.approx(expected, rel=2e-3)
+
+    # the lag lowers the figure, and by no less than it should
+    assert expected < Q * current * TS / capacitance**2
+    assert cds_variance(freq, density, TS) != pytest.approx(
+        lagging_integrator_variance(current, capacitance, 2 * tau, TS), rel=2e-3)
+
+
+def cin(x, terms=40):
+    """Integral of (1 - cos t)/t from 0 to x, by its power series (small x)."""
+    return sum((-1) ** (k + 1) * x ** (2 * k) / (2 * k * np.prod(np.arange(1, 2 * k + 1, dtype=float)))
+               for k in range(1, terms))
+
+
+@pytest.mark.parametrize("k_v2", [1e-10, 4e-9])
+def test_flicker_spectrum_between_two_corners(k_v2):
+    # S(f) = K/f from f1 to f2 and nothing outside gives
+    # 2 K [Cin(2 pi f2 Ts) - Cin(2 pi f1 Ts)], and with f2 Ts a whole number
+    # Cin(x2) = gamma + ln x2 - Ci(x2), Ci(x2) = -1/x2^2 to 1e-9
+    low, high = 1e-3 / TS, 1000 / TS
+    freq = np.geomspace(low, high, 6 * 200 + 1)
+    density = np.sqrt(k_v2 / freq)
+    x_low, x_high = 2 * np.pi * low * TS, 2 * np.pi * high * TS
+    cin_high = np.euler_gamma + np.log(x_high) + 1 / x_high**2
+    expected = 2 * k_v2 * (cin_high - cin(x_low))
+    assert cds_variance(freq, density, TS) == pytest.approx(expected, rel=1e-3)
+
+    # a factor of two in K shows
+    assert cds_variance(freq, np.sqrt(2) * density, TS) == pytest.approx(2 * expected, rel=1e-3)

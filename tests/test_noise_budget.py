@@ -44,8 +44,10 @@ RREF_MV = pole_mv(0.3e-6)
 BENCH_MV = pole_mv(0.3e-6, 0.01e-6)
 READ_MV = pole_mv(1.2e-6, 0.5e-6, 0.3e-6, 0.9e-6, 0.8e-6, 0.1e-6, 0.4e-6, 0.02e-6, 0.05e-6,
                   0.2e-6, 0.01e-6, 0.3e-6, 0.01e-6)
-SHOT_PHOTO_MV = 1e3 * math.sqrt(Q * IPH * TS) / CFB
-SHOT_DARK_MV = 1e3 * math.sqrt(Q * IDARK * TS) / CFB
+UV_PER_E = 1e3 * CDS_MV / (IPH * TS / Q)
+SHOT_PHOTO_MV = 1e-3 * UV_PER_E * math.sqrt(IPH * TS / Q)
+SHOT_DARK_MV = 1e-3 * UV_PER_E * math.sqrt(IDARK * TS / Q)
+SHOT_STATIONARY_MV = 1e3 * math.sqrt(Q * (IPH + IDARK) * TS) / CFB
 
 
 def run_budget(folder):
@@ -101,6 +103,9 @@ def test_bench_is_separated_from_the_channel(good):
 def test_shot_noise_ktc_and_snr(good):
     assert good["shot_photo_mv"] == pytest.approx(SHOT_PHOTO_MV, rel=0.01)
     assert good["shot_dark_mv"] == pytest.approx(SHOT_DARK_MV, rel=0.01)
+    assert good["shot_stationary_mv"] == pytest.approx(SHOT_STATIONARY_MV, rel=0.01)
+    assert good["conversion_gain_uv_per_e"] == pytest.approx(UV_PER_E, rel=1e-4)
+    assert good["read_noise_e"] == pytest.approx(1e3 * READ_MV / UV_PER_E, rel=0.01)
     assert good["ktc_mv"] == pytest.approx(1e3 * math.sqrt(2 * K * 300.15 / 100e-15), rel=1e-4)
     total = math.sqrt(READ_MV**2 + SHOT_PHOTO_MV**2 + SHOT_DARK_MV**2)
     assert good["total_noise_mv"] == pytest.approx(total, rel=0.01)

@@ -29,7 +29,11 @@ TS = 20e-6
 CURRENT = 20e-12 + 1.4e-15
 
 READ_MV = 1e3 * math.sqrt(math.pi * WHITE_V_PER_RTHZ**2 * POLE_HZ * (1 - math.exp(-2 * math.pi * POLE_HZ * TS)))
-SHOT_MV = 1e3 * math.sqrt(Q * CURRENT * TS) / CFB
+# Poisson count through the conversion gain that the case's CDS output gives, and the
+# stationary figure through its ideal integrator
+UV_PER_E = 1e3 * CDS_MV / (20e-12 * TS / Q)
+SHOT_MV = 1e-3 * UV_PER_E * math.sqrt(CURRENT * TS / Q)
+STATIONARY_MV = 1e3 * math.sqrt(Q * CURRENT * TS) / CFB
 TOTAL_MV = math.hypot(READ_MV, SHOT_MV)
 
 FIGURE = re.compile(r"([a-z_]\w*) = ([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)")
@@ -59,18 +63,47 @@ def test_known_spectrum_gives_known_noise_and_snr():
     done = run_signal(CASES / "signal_good")
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert list(found) == ["read_noise_mv", "shot_noise_mv", "total_noise_mv", "snr"]
+    assert list(found) == ["read_noise_mv", "shot_noise_mv", "total_noise_mv", "snr", "conversion_gain_uv_per_e",
+                           "read_noise_e", "shot_noise_stationary_mv", "snr_stationary"]
     assert found["read_noise_mv"] == pytest.approx(READ_MV, rel=0.01)
-    assert found["shot_noise_mv"] == pytest.approx(SHOT_MV, rel=0.01)
+    assert found["shot_noise_mv"] == pytest.approx(SHOT_MV, rel=1e-4)
     assert found["total_noise_mv"] == pytest.approx(TOTAL_MV, rel=0.01)
     assert found["snr"] == pytest.approx(CDS_MV / TOTAL_MV, rel=0.01)
+    assert found["conversion_gain_uv_per_e"] == pytest.approx(UV_PER_E, rel=1e-4)
+    assert found["read_noise_e"] == pytest.approx(1e3 * READ_MV / UV_PER_E, rel=0.01)
+    assert found["shot_noise_stationary_mv"] == pytest.approx(STATIONARY_MV, rel=0.01)
+    assert found["snr_stationary"] == pytest.approx(CDS_MV / math.hypot(READ_MV, STATIONARY_MV), rel=0.01)
+
+
+def test_poisson_and_stationary_shot_noise_are_not_swapped():
+    # the case's conversion gain is 17% under q/Cfb, so the two figures differ
+    assert STATIONARY_MV / SHOT_MV > 1.15
+    found = figures(run_signal(CASES / "signal_good").stdout)
+    assert found["shot_noise_stationary_mv"] > 1.15 * found["shot_noise_mv"]
+
+
+def test_poisson_shot_noise_grows_as_the_root_of_the_current():
+    freq, onoise, inoise = read_noise_spectrum(CASES / "signal_good" / "noise.txt")
+    base = {"ts_us": 20.0, "iph_pa": 20.0, "idark_fa": 0.0, "cds_mv": 200.0}
+    single = estimate(base, freq, onoise, inoise)
+    quadruple = estimate(base | {"iph_pa": 80.0, "cds_mv": 800.0}, freq, onoise, inoise)
+    assert single["conversion_gain_uv_per_e"] == pytest.approx(quadruple["conversion_gain_uv_per_e"])
+    assert quadruple["shot_noise_mv"] == pytest.approx(2 * single["shot_noise_mv"], rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [{"cds_mv": -5.0}, {"cds_mv": 0.0}, {"iph_pa": 0.0}])
+def test_no_conversion_gain_without_a_positive_signal(change):
+    freq, onoise, inoise = read_noise_spectrum(CASES / "signal_good" / "noise.txt")
+    base = {"ts_us": 20.0, "iph_pa": 20.0, "idark_fa": 1.0, "cds_mv": 200.0}
+    with pytest.raises(ReadoutError):
+        estimate(base | change, freq, onoise, inoise)
 
 
 def test_read_and_shot_noise_are_not_swapped():
     # the case is built with unequal parts, so an exchange would show
     assert abs(READ_MV - SHOT_MV) / SHOT_MV > 0.04
     found = figures(run_signal(CASES / "signal_good").stdout)
-    assert found["read_noise_mv"] < found["shot_noise_mv"]
+    assert found["read_noise_mv"] > found["shot_noise_mv"]
 
 
 def test_named_columns_give_same_figures(capsys):
@@ -173,13 +206,15 @@ def values(**changes):
 
 
 def test_shot_noise_counts_dark_current():
-    bright = estimate(values(iph_pa=0.0, idark_fa=20000.0), *spectrum())
-    assert bright["shot_noise_mv"] == pytest.approx(1e3 * math.sqrt(Q * 20e-12 * TS) / CFB, rel=0.01)
+    alone = estimate(values(idark_fa=0.0), *spectrum())
+    doubled = estimate(values(idark_fa=20000.0), *spectrum())
+    assert doubled["shot_noise_mv"] == pytest.approx(math.sqrt(2) * alone["shot_noise_mv"], rel=1e-9)
+    assert doubled["conversion_gain_uv_per_e"] == pytest.approx(alone["conversion_gain_uv_per_e"])
 
 
 def test_shot_noise_follows_ts():
-    longer = estimate(values(ts_us=40.0), *spectrum())
-    assert longer["shot_noise_mv"] == pytest.approx(1e3 * math.sqrt(Q * CURRENT * 2 * TS) / CFB, rel=0.01)
+    longer = estimate(values(ts_us=40.0, cds_mv=2 * CDS_MV), *spectrum())
+    assert longer["shot_noise_mv"] == pytest.approx(math.sqrt(2) * SHOT_MV, rel=1e-4)
 
 
 @pytest.mark.parametrize("changes", [{"iph_pa": -20.0}, {"idark_fa": -1.0}, {"ts_us": 0.0}, {"ts_us": -20.0}])
@@ -190,5 +225,5 @@ def test_negative_current_or_interval_fails(changes):
 
 def test_dark_silent_circuit_fails_rather_than_dividing_by_zero():
     freq, onoise, inoise = spectrum()
-    with pytest.raises(ReadoutError, match="total noise is zero"):
+    with pytest.raises(ReadoutError, match="photocurrent"):
         estimate(values(iph_pa=0.0, idark_fa=0.0), freq, 0 * onoise, inoise)
