@@ -83,11 +83,13 @@ build/layout/%.gds: layout/%.tcl
 	@test -s build/layout/$*/$*.gds || { tail -n 30 build/layout/$*/magic.log; echo "no GDS from $<"; exit 1; }
 	cp build/layout/$*/$*.gds $@
 
-# Layout pictures for doc/, drawn with KLayout's Python module
+# Layout pictures for doc/, drawn with KLayout's Python module, MIM units coloured by role where a map exists
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 pictures: layout
 	@for cell in $(LAYOUTS); do \
-	  $(KLAYOUT_PYTHON) layout/render.py build/layout/$$cell.gds doc/$${cell}_layout.png --width 800 || exit 1; \
+	  units=build/layout/$$cell/$$cell.units; \
+	  $(KLAYOUT_PYTHON) layout/render.py build/layout/$$cell.gds doc/$${cell}_layout.png --width 800 \
+	    $$([ -f $$units ] && echo --units $$units) || exit 1; \
 	done
 
 # Main job: three frames under the sequencer, CDS outputs and power

@@ -126,6 +126,22 @@ foreach {x y} $ring_units {
     place $unit [expr {$x - $plate}] [expr {$y - $plate}]
 }
 
+# Write the unit map for the layout picture, each unit's role and its MIM square
+set half_unit 0.575
+set map [open tnetwork.units w]
+for {set row 0} {$row < $size} {incr row} {
+    for {set column 0} {$column < $size} {incr column} {
+        set role [dict get {f Cf 2 C2 1 C1} [net_at $column $row]]
+        puts $map [format "%s %.3f %.3f %.3f %.3f" $role [expr {[center $column] - $half_unit}] \
+            [expr {[center $row] - $half_unit}] [expr {[center $column] + $half_unit}] [expr {[center $row] + $half_unit}]]
+    }
+}
+foreach {x y} $ring_units {
+    puts $map [format "dummy %.3f %.3f %.3f %.3f" [expr {$x - $half_unit}] [expr {$y - $half_unit}] \
+        [expr {$x + $half_unit}] [expr {$y + $half_unit}]]
+}
+close $map
+
 # Bridge neighbouring bottom plates of the same net on Metal5
 puts "tnetwork: wiring"
 set gap [expr {$pitch - 2 * $plate}]
