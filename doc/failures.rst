@@ -218,3 +218,50 @@ had only the off switch's leakage to set its level. A noiseless 1 Tohm path from
 present only in that run, now holds it (corner under 2 Hz on Cr). The search also failed after
 ``reset`` unless ``option gmin=1e-15 itl1=1000`` was given again, so the deck repeats it. Each
 change alone still failed, in a copy of the run's deck.
+
+Transients that followed the integration method
+-----------------------------------------------
+
+The kit's cap_cmim writes every unit as a 55 mOhm resistor in series with its cmim_core
+capacitor. On the T-network's floating t node that puts a time constant near 1e-16 s on each
+unit, and the transient figures followed ngspice's integration method: the schematic dark frame
+at tt and 27 C read 4.25 mV with gear, 0.38 mV with trap, 0.53 mV with backward Euler and
+2.21 mV with very tight tolerances (58 times slower), and the 20 pA frame moved 0.8% between
+tolerance steps. A later ``.subckt cap_cmim`` is ignored by ngspice, so the kit's device can't be
+swapped in a deck. Every deck that holds MIM units now includes ``benches/mim_series.spice``,
+which lists the expanded circuit, alters each unit's series resistor to 10 Ohm before the first
+analysis and reads every one back (``readout/mim_series.py``). The capacitances stay as the kit
+gives them, and a unit that the alter misses fails the run. ``make convergence`` compares the
+methods and the resistor left out.
+
+Three traps of ngspice were met on the way. ``show r`` cuts instance names to 21 characters
+(``c.xch.xfollow_s.cwire_in`` listed as ``c.xch.xfollow_s.cwire``, twice), so the units are
+taken from ``listing expand``, which writes every name in full. ``reset`` restores the
+netlist's values and undoes every ``alter``: the signal testbench's transient, which follows an
+``alterparam`` and a ``reset``, still ran with 55 mOhm (197.87 mV at tt against 199.56 mV with the
+alter repeated, ``signoff sim signoff/readout.toml signal --corner tt``, extracted). A deck now
+sources ``mim_alter.cmd`` again after every reset, and ``tests/test_decks.py`` checks that every
+deck with MIM units does both. A ``;`` in a ``shell`` line ends the command, so each step is a
+line of its own.
+
+Dark output when cold
+---------------------
+
+The dark output was worst when cold: -8.76 mV at ss_cold moved to -20 C, -4.51 mV at tt moved to
+-20 C and -2.43 mV at ff_cold (``signoff sim signoff/readout.toml dark --corner ss_cold --at
+temp=-20``, extracted, and the same at the other corners). Probes of the held samples in the same
+runs put almost all of it on hr: the reset sample's pedestal was +8.6 mV at ss and -20 C, +4.4 mV
+at tt and -20 C and +0.9 mV at ff and 70 C, while the signal sample's stayed near +0.1 mV. The
+4u reset-sample switch, driven to vclamp, gives more than half its channel charge to the CTIA
+side at turn-off, and its half-size dummy, which takes all of its charge from hr, overcompensates
+by an amount that grows with vclamp (2.57 V at ss and -20 C, 1.97 V at ff and 70 C).
+
+A smaller dummy alone did not cure it. With the 4u switch, a 1.6u dummy gave -1.9 mV at ss
+and -20 C but -8.0 mV at ff and -20 C, and a 1.8u dummy left 3.4 mV at ss and -20 C and -3.3 mV
+at ff and 70 C, because the spread over the corners stays about 7 mV. That spread scales with
+the switch, so the switch is now 2u (175 kOhm at 1.3 V at ss_cold, 0.21 mV of lag) with a 0.95u
+dummy. The hr pedestal then lies between -0.96 and +0.77 mV at ss, tt and ff at -20 C and at
+ss_hot and ff at 70 C, and the dark output between -0.82 and +1.93 mV (the same runs). 3u with
+a 1.35u dummy left a 3.8 mV spread, and 2u with a 0.9u or 1.0u dummy kept the spread under
+1.8 mV but sat 1 to 2 mV off centre. The replica in the bias block that sets vclamp was kept at
+4u, so vclamp and the cap on hr did not move.
