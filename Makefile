@@ -45,10 +45,12 @@ build/model/tb_frame.vvp: $(MODEL_SOURCES)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(MODEL_SOURCES)
 
-# Model bench at every corner, one run folder each under build/model
+# Model bench at every corner, and its dark frame at 70 C, one run folder each under build/model
 model-bench: all
 	@for corner in $(MODEL_CORNERS); do \
 	  signoff sim signoff/readout.toml model --corner $$corner -j 1 --out $(MODEL_RUNS).$$corner || exit 1; \
+	  signoff sim signoff/readout.toml model_dark --corner $$corner --at temp=70 -j 1 \
+	    --out $(MODEL_RUNS)_dark.$$corner || exit 1; \
 	done
 
 # Model records, with the parameters of the bench's run at CORNER

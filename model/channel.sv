@@ -8,105 +8,145 @@ module channel_model (
 );
 
     localparam real STEP_NS = 10.0;
+    localparam int PEDESTAL_POINTS = 5;
+    localparam int A0_POINTS = 15;
 
-    // Typical values, from the model bench at tt with the OTA and T-network extracted
-    real vref              = 0.9;
-    real cpd               = 1.3e-12;
-    real idark             = 1.415e-15;
-    real cfb               = 1.996e-15;
-    real cf                = 24.18e-15;
-    real cin_high          = 175.0e-15;
-    real cin_low           = 154.7e-15;
-    real cout_high         = 59.04e-15;
-    real cout_low          = 296.4e-15;
-    real cds_tracking      = 1031.0e-15;
-    real cr                = 117.0e-15;
-    real gm                = 119.8e-6;
-    real a0                = 48570.0;
-    real window_low        = 0.6095;
-    real window_high       = 2.869;
-    real reset_pedestal    = -12.34e-3;
-    real gain_pedestal     = -7.454e-3;
-    real sr_pedestal       = 1.894e-3;
-    real sr_pedestal_slope = -5.055e-3;
-    real ss_pedestal       = 0.273e-3;
-    real ss_pedestal_slope = -0.993e-3;
-    real hr_max            = 1.649;
-    real hs_max            = 2.481;
-    real follower_gain     = 0.999;
-    real follower_offset   = 0.6755;
-    real follower_max      = 3.3;
+    // Parameters, every one from the file named by +model_params
+    real vref, cpd, idark, cfb, cf, cin_high, cin_low, cout_high, cout_low;
+    real cds_tracking, cr, gm, window_low, window_high;
+    real reset_pedestal, gain_pedestal, sr_kick, hr_max, hs_max;
+    real follower_gain, follower_offset, follower_max;
+    real sr_level[], sr_pedestal[], ss_level[], ss_pedestal[], a0_level[], a0[];
 
     // Loop state
+    bit ready = 1'b0;
     real v_ideal, v_out, hr, hs;
     real c_int, beta, c_load, tau;
 
+    // Lines of the parameter file
+    string file_names[$];
+    real file_values[$];
+    bit file_used[$];
+    string params_path;
+
+    task automatic fail(input string message);
+        $fatal(1, "channel_model: error: %s", message);
+    endtask
+
     // Read the parameter file named by +model_params
     task automatic read_parameters;
-        string path, name;
+        string line, name, text, rest;
         real value;
-        integer file, count, line;
-        if (!$value$plusargs("model_params=%s", path))
-            return;
-        file = $fopen(path, "r");
-        if (file == 0) begin
-            $display("channel_model: error: cannot open %s", path);
-            $finish(1);
-        end
-        line = 0;
-        while (!$feof(file)) begin
-            count = $fscanf(file, "%s %f\n", name, value);
-            line = line + 1;
-            if (count == 2)
-                set_parameter(name, value);
-            else if (count > 0 || !$feof(file)) begin
-                $display("channel_model: error: %s line %0d is not a name and a value", path, line);
-                $finish(1);
-            end
+        integer file, count, number;
+        if (!$value$plusargs("model_params=%s", params_path))
+            fail("no parameter file; give +model_params=FILE");
+        file = $fopen(params_path, "r");
+        if (file == 0)
+            fail($sformatf("cannot open %s", params_path));
+        number = 0;
+        while ($fgets(line, file) > 0) begin
+            number = number + 1;
+            name = "";
+            count = $sscanf(line, "%s %s %s", name, text, rest);
+            if (count <= 0 || name == "")
+                continue;
+            if (count != 2)
+                fail($sformatf("%s line %0d is not a name and a value", params_path, number));
+
+            // the whole value must be a finite number
+            count = $sscanf(text, "%f%s", value, rest);
+            if (count != 1 || value != value || value - value != 0.0)
+                fail($sformatf("%s line %0d: %s is not a number", params_path, number, text));
+            foreach (file_names[k])
+                if (file_names[k] == name)
+                    fail($sformatf("%s line %0d: %s is given twice", params_path, number, name));
+            file_names.push_back(name);
+            file_values.push_back(value);
+            file_used.push_back(1'b0);
         end
         $fclose(file);
     endtask
 
-    task automatic set_parameter(input string name, input real value);
-        if (name == "vref") vref = value;
-        else if (name == "cpd") cpd = value;
-        else if (name == "idark") idark = value;
-        else if (name == "cfb") cfb = value;
-        else if (name == "cf") cf = value;
-        else if (name == "cin_high") cin_high = value;
-        else if (name == "cin_low") cin_low = value;
-        else if (name == "cout_high") cout_high = value;
-        else if (name == "cout_low") cout_low = value;
-        else if (name == "cds_tracking") cds_tracking = value;
-        else if (name == "cr") cr = value;
-        else if (name == "gm") gm = value;
-        else if (name == "a0") a0 = value;
-        else if (name == "window_low") window_low = value;
-        else if (name == "window_high") window_high = value;
-        else if (name == "reset_pedestal") reset_pedestal = value;
-        else if (name == "gain_pedestal") gain_pedestal = value;
-        else if (name == "sr_pedestal") sr_pedestal = value;
-        else if (name == "sr_pedestal_slope") sr_pedestal_slope = value;
-        else if (name == "ss_pedestal") ss_pedestal = value;
-        else if (name == "ss_pedestal_slope") ss_pedestal_slope = value;
-        else if (name == "hr_max") hr_max = value;
-        else if (name == "hs_max") hs_max = value;
-        else if (name == "follower_gain") follower_gain = value;
-        else if (name == "follower_offset") follower_offset = value;
-        else if (name == "follower_max") follower_max = value;
-        else begin
-            $display("channel_model: error: unknown parameter %s", name);
-            $finish(1);
+    task automatic take(input string name, output real value);
+        foreach (file_names[k])
+            if (file_names[k] == name) begin
+                file_used[k] = 1'b1;
+                value = file_values[k];
+                return;
+            end
+        fail($sformatf("%s has no parameter %s", params_path, name));
+    endtask
+
+    task automatic take_table(input string levels_name, input string values_name, input int points,
+                              output real levels[], output real values[]);
+        real level, value;
+        levels = new[points];
+        values = new[points];
+        for (int k = 0; k < points; k++) begin
+            take($sformatf("%s_%0d", levels_name, k + 1), level);
+            take($sformatf("%s_%0d", values_name, k + 1), value);
+            levels[k] = level;
+            values[k] = value;
+            if (k > 0 && levels[k] <= levels[k - 1])
+                fail($sformatf("%s_1 to %s_%0d do not rise", levels_name, levels_name, points));
         end
+    endtask
+
+    task automatic set_parameters;
+        read_parameters();
+        take("vref", vref);
+        take("cpd", cpd);
+        take("idark", idark);
+        take("cfb", cfb);
+        take("cf", cf);
+        take("cin_high", cin_high);
+        take("cin_low", cin_low);
+        take("cout_high", cout_high);
+        take("cout_low", cout_low);
+        take("cds_tracking", cds_tracking);
+        take("cr", cr);
+        take("gm", gm);
+        take("window_low", window_low);
+        take("window_high", window_high);
+        take("reset_pedestal", reset_pedestal);
+        take("gain_pedestal", gain_pedestal);
+        take("sr_kick", sr_kick);
+        take("hr_max", hr_max);
+        take("hs_max", hs_max);
+        take("follower_gain", follower_gain);
+        take("follower_offset", follower_offset);
+        take("follower_max", follower_max);
+
+        take_table("sr_level", "sr_pedestal", PEDESTAL_POINTS, sr_level, sr_pedestal);
+        take_table("ss_level", "ss_pedestal", PEDESTAL_POINTS, ss_level, ss_pedestal);
+        take_table("a0_level", "a0", A0_POINTS, a0_level, a0);
+
+        foreach (file_names[k])
+            if (!file_used[k])
+                fail($sformatf("%s: unknown parameter %s", params_path, file_names[k]));
+        if (cfb <= 0.0 || cf <= 0.0 || gm <= 0.0)
+            fail("cfb, cf and gm must be positive");
+        foreach (a0[k])
+            if (a0[k] <= 0.0)
+                fail("every a0 must be positive");
     endtask
 
     function automatic real clip(input real value, input real low, input real high);
         return value < low ? low : (value > high ? high : value);
     endfunction
 
-    // Sampling pedestals are measured at 1.0 V and change linearly with the level
-    function automatic real pedestal(input real level, input real at_one_volt, input real slope);
-        return at_one_volt + slope * (level - 1.0);
+    // Linear between the table's levels, held at its end values outside them
+    function automatic real interpolate(input real levels[], input real values[], input real level);
+        int last;
+        last = levels.size() - 1;
+        if (level <= levels[0])
+            return values[0];
+        if (level >= levels[last])
+            return values[last];
+        for (int k = 1; k <= last; k++)
+            if (level <= levels[k])
+                return values[k - 1] + (values[k] - values[k - 1]) * (level - levels[k - 1]) / (levels[k] - levels[k - 1]);
+        return values[last];
     endfunction
 
     function automatic real follower(input real level);
@@ -116,34 +156,44 @@ module channel_model (
     endfunction
 
     initial begin
-        read_parameters();
+        set_parameters();
         v_ideal = vref;
         v_out = vref;
         hr = vref;
         hs = vref;
         outr = follower(hr);
         outs = follower(hs);
+        ready = 1'b1;
     end
 
     // Switch edges
-    always @(negedge rst) v_ideal = v_ideal + reset_pedestal;
-    always @(negedge gain) if (!rst) v_ideal = v_ideal + gain_pedestal;
-    always @(negedge sr) hr = hr + pedestal(hr, sr_pedestal, sr_pedestal_slope);
-    always @(negedge ss) hs = hs + pedestal(hs, ss_pedestal, ss_pedestal_slope);
+    // The sr kick steps the CTIA output after hr is held, and the loop then pulls it back. Edges
+    // at time zero, before the parameters are read, are those of the sequencer's reset.
+    always @(negedge rst) if (ready) v_ideal = v_ideal + reset_pedestal;
+    always @(negedge gain) if (ready && !rst) v_ideal = v_ideal + gain_pedestal;
+    always @(negedge sr) if (ready) begin
+        hr = hr + interpolate(sr_level, sr_pedestal, hr);
+        v_out = v_out + sr_kick;
+    end
+    always @(negedge ss) if (ready) hs = hs + interpolate(ss_level, ss_pedestal, hs);
 
     // CTIA and samples, one step every STEP_NS
     always #(STEP_NS) begin
+        if (!ready)
+            fail("the CTIA stepped before its parameters were read");
         if (rst) begin
             v_ideal = vref;
             v_out = vref;
         end else begin
             // Integrate on Cf in low gain and on the T-network's Cfb = C2*Cf/(Cf+C1+C2) in high gain,
-            // short by 1/(A0*beta) of finite loop gain, behind the loop's lag tau = CL/(beta*gm).
+            // short by 1/(A0*beta) of finite loop gain at the present output level, behind the
+            // loop's lag tau = CL/(beta*gm).
             c_int = gain ? cf : cfb;
             beta = c_int / (cpd + (gain ? cin_low : cin_high) + c_int);
             c_load = (gain ? cout_low : cout_high) + cds_tracking - (sr ? 0.0 : cr);
             tau = c_load / (beta * gm);
-            v_ideal = v_ideal + (iph + idark) * STEP_NS * 1e-9 / (c_int * (1.0 + 1.0 / (a0 * beta)));
+            v_ideal = v_ideal + (iph + idark) * STEP_NS * 1e-9
+                      / (c_int * (1.0 + 1.0 / (interpolate(a0_level, a0, v_out) * beta)));
             v_out = v_ideal + (v_out - v_ideal) * $exp(-STEP_NS * 1e-9 / tau);
         end
         v_out = clip(v_out, window_low, window_high);

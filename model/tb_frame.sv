@@ -70,6 +70,7 @@ module tb_frame;
     initial begin
         for (frame = 1; frame <= frames; frame = frame + 1) begin
             @(posedge valid);
+            $display("t_read_us = %.4f", $realtime / 1000.0);
             #2000;
             $display("frame %0d gain_low %0d n_int %0d iph_pa %g", frame, gain_low, n_int, iph_pa);
             $display("cds_mv = %.6f", 1000.0 * (outs - outr));

@@ -1,7 +1,9 @@
-# Model bench: block runs, model frame and transistor frame at one corner
+# Model bench: block runs, model frames and transistor frames at one corner
 
+import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +18,23 @@ SEQUENCER_VVP = "sequencer_cosim.vvp"
 MODEL_VVP = "tb_frame.vvp"
 MODEL_SOURCES = ("model/tb_frame.sv", "model/channel.sv", "rtl/sequencer.sv")
 SEQUENCER_SOURCES = ("rtl/sequencer_cosim.sv", "rtl/sequencer.sv")
+
+# Frames of the comparison: name, photocurrent in pA, n_int
+FRAMES = (("high", 20.0, 20), ("low_light", 5.0, 20), ("nint10", 20.0, 10), ("nint40", 20.0, 40))
+DARK_FRAME = ("dark", 0.0, 20)
+
+# Frame timing of the transistor deck, us: the first frame starts on the 2.5 us clock edge, after
+# reset, gain release and settle (4 + 3 + 30 cycles) and n_int cycles it reads 2 us into valid.
+# The margin lets a frame that starts two cycles later still finish inside the transient.
+FRAME_START_US = 2.5
+FRAME_FIXED_CYCLES = 4 + 3 + 30
+READ_DELAY_US = 2.0
+END_MARGIN_US = 7.5
+
+# Model and transistor frames must read at the same valid edge
+READ_TIME_TOLERANCE_US = 0.1
+
+_TEMP = re.compile(r"^Doing analysis at TEMP = ([-+0-9.eE]+)", re.M)
 
 _ERROR = re.compile(r"^\s*(error\b|vvp error|.*: error:|.*simulation\(s\) aborted|.*could not be simulated)", re.I)
 
@@ -73,13 +92,32 @@ def write_mim_series(run_dir):
     (run_dir / "mim_series.spice").write_text(text)
 
 
-def model_frame(vvp, params_file, run_dir, log_name="model.log", settings=(), quiet=False):
-    """CDS output of the model's last frame, mV."""
+def model_frame(vvp, params_file, run_dir, log_name="model.log", settings=(), quiet=False, read_time=False):
+    """CDS output of the model's last frame, mV, and with read_time the start of its read, us."""
     command = ["vvp", "-n", vvp, f"+model_params={params_file}", *settings]
     text = run(command, run_dir / log_name, run_dir, quiet)
     if "cds_mv" not in RunLog(text).names():
         raise BenchError(f"the model printed no CDS output, see {run_dir / log_name}")
-    return RunLog(text, str(run_dir / log_name)).value("cds_mv")
+    log = RunLog(text, str(run_dir / log_name))
+    return (log.value("cds_mv"), log.value("t_read_us")) if read_time else log.value("cds_mv")
+
+
+def simulated_temperature(text, source):
+    """The one temperature at which an ngspice log ran its analyses, C."""
+    found = {float(value) for value in _TEMP.findall(text)}
+    if len(found) != 1:
+        raise BenchError(f"{source} names {len(found)} analysis temperatures, expected one")
+    return found.pop()
+
+
+def check_temperature(text, source, temp_c):
+    simulated = simulated_temperature(text, source)
+    if abs(simulated - temp_c) > 1e-3:
+        raise BenchError(f"{source} ran at {simulated:g} C, not at the bench's {temp_c:g} C")
+
+
+def stop_time_us(n_int):
+    return FRAME_START_US + FRAME_FIXED_CYCLES + n_int + READ_DELAY_US + END_MARGIN_US
 
 
 def compile_model(output, cwd):
@@ -88,12 +126,54 @@ def compile_model(output, cwd):
 
 
 def error_pct(model_mv, transistor_mv):
+    """Signed error of the model against the transistors, % of the transistors' output."""
     if not transistor_mv > 0:
         raise BenchError(f"the transistor frame reads {transistor_mv} mV, which is no high-gain output")
-    return 100.0 * abs(model_mv - transistor_mv) / transistor_mv
+    return 100.0 * (model_mv - transistor_mv) / transistor_mv
 
 
-def main():
+def compare(name, light_pa, n_int, run_dir, fields, params_file, temp_c):
+    """Model and transistor CDS outputs of one high-gain frame, mV."""
+    suffix = "" if name == "high" else f"_{name}"
+    settings = [f"+iph_pa={light_pa:g}", f"+n_int={n_int}"]
+    model_mv, model_read_us = model_frame(run_dir / MODEL_VVP, params_file, run_dir, f"model{suffix}.log",
+                                          settings, read_time=True)
+
+    deck = run_dir / f"frame{suffix}.sp"
+    write_deck("frame.spice", deck, fields | {"LIGHT_PA": f"{light_pa:g}", "N_INT": n_int,
+                                              "STOP_US": f"{stop_time_us(n_int):g}u"})
+    log = run_dir / f"frame{suffix}.log"
+    text = run(["ngspice", "-b", deck], log, run_dir)
+    check_temperature(text, log, temp_c)
+    transistors = RunLog(text, str(log))
+    transistor_mv = transistors.value("transistor_mv")
+    transistor_read_us = transistors.value("t_read_us")
+    if abs(model_read_us - transistor_read_us) > READ_TIME_TOLERANCE_US:
+        raise BenchError(f"{name} frame: the model reads at {model_read_us:.3f} us and the transistors at "
+                         f"{transistor_read_us:.3f} us")
+    print(f"model bench: {name} frame, {light_pa:g} pA, n_int {n_int}: model {model_mv:.3f} mV, "
+          f"transistors {transistor_mv:.3f} mV", flush=True)
+    return model_mv, transistor_mv
+
+
+def print_figures(prefix, model_mv, transistor_mv, dark=False):
+    """Both outputs, the signed error, and the magnitude that the rows judge."""
+    print(f"{prefix}model_mv = {model_mv:.4f}")
+    print(f"{prefix}transistor_mv = {transistor_mv:.4f}")
+    if dark:
+        print(f"{prefix}error_signed_mv = {model_mv - transistor_mv:+.4f}")
+        print(f"{prefix}error_mv = {abs(model_mv - transistor_mv):.4f}")
+    else:
+        signed = error_pct(model_mv, transistor_mv)
+        print(f"{prefix}error_signed_pct = {signed:+.4f}")
+        print(f"{prefix}error_pct = {abs(signed):.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m readout.model_bench")
+    parser.add_argument("--dark", action="store_true", help="compare the dark frame only")
+    args = parser.parse_args(argv)
+
     run_dir = Path(environment("SIGNOFF_DIR"))
     temp_c = float(environment("SIGNOFF_TEMP"))
     fields = {
@@ -111,11 +191,11 @@ def main():
     write_sequencer(run_dir)
     write_mim_series(run_dir)
 
-    # Simulate the blocks
-    for deck in ("blocks", "switches", "frame"):
+    # Simulate the blocks at the bench's temperature
+    for deck in ("blocks", "switches"):
         write_deck(f"{deck}.spice", run_dir / f"{deck}.sp", fields)
-    run(["ngspice", "-b", run_dir / "blocks.sp"], run_dir / "blocks.log", run_dir)
-    run(["ngspice", "-b", run_dir / "switches.sp"], run_dir / "switches.log", run_dir)
+        text = run(["ngspice", "-b", run_dir / f"{deck}.sp"], run_dir / f"{deck}.log", run_dir)
+        check_temperature(text, run_dir / f"{deck}.log", temp_c)
 
     # Turn them into model parameters
     params = model_params.read_block_runs(
@@ -125,18 +205,21 @@ def main():
     model_params.write_parameters(params, params_file)
     tau_tracking, tau_held, beta = model_params.loop_time_constants(params)
     print(f"model bench: Cfb {params['cfb'] * 1e15:.4f} fF, Cf {params['cf'] * 1e15:.3f} fF, "
-          f"A0*beta {params['a0'] * beta:.1f}, tau {tau_tracking * 1e6:.2f} us tracking and "
-          f"{tau_held * 1e6:.2f} us with sr open, window {params['window_low']:.3f} to "
-          f"{params['window_high']:.3f} V, hr up to {params['hr_max']:.3f} V", flush=True)
+          f"A0*beta {model_params.a0_at(params, 0.9) * beta:.1f} at 0.9 V and "
+          f"{model_params.a0_at(params, 1.5) * beta:.1f} at 1.5 V, tau {tau_tracking * 1e6:.2f} us tracking and "
+          f"{tau_held * 1e6:.2f} us with sr open, sr kick {params['sr_kick'] * 1e3:+.3f} mV, window "
+          f"{params['window_low']:.3f} to {params['window_high']:.3f} V, hr up to {params['hr_max']:.3f} V",
+          flush=True)
 
-    # Run the model, then the transistors, on one high-gain frame at 20 pA
-    model_mv = model_frame(run_dir / MODEL_VVP, params_file, run_dir)
-    text = run(["ngspice", "-b", run_dir / "frame.sp"], run_dir / "frame.log", run_dir)
-    transistor_mv = RunLog(text, str(run_dir / "frame.log")).value("transistor_mv")
-
-    print(f"model_mv = {model_mv:.4f}")
-    print(f"transistor_mv = {transistor_mv:.4f}")
-    print(f"error_pct = {error_pct(model_mv, transistor_mv):.4f}")
+    # Run the model, then the transistors, on each frame
+    if args.dark:
+        print_figures("", *compare(*DARK_FRAME, run_dir, fields, params_file, temp_c), dark=True)
+    else:
+        for name, light_pa, n_int in FRAMES:
+            prefix = "" if name == "high" else f"{name}_"
+            print_figures(prefix, *compare(name, light_pa, n_int, run_dir, fields, params_file, temp_c))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model bench: {usage.ru_utime + usage.ru_stime:.1f} s of CPU in the simulators", flush=True)
 
 
 if __name__ == "__main__":

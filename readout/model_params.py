@@ -17,14 +17,18 @@ REFERENCE_V = 0.9
 
 BLOCK_NAMES = (
     "tn_in_ff", "tn_transfer_ff", "tn_out_ff", "tn_low_in_ff", "tn_low_transfer_ff", "tn_low_out_ff",
-    "ota_gm_us", "ota_go_ns", "ota_out_ff", "ota_in_out_ff", "ota_in_ff",
+    "ota_gm_us", "ota_out_ff", "ota_in_out_ff", "ota_in_ff",
     "cds_track_ff", "cds_held_ff",
 )
+
+# Pedestal probes of the switch deck, one a CTIA level
+PEDESTAL_POINTS = 5
+PEDESTAL_NAMES = tuple(f"{switch}_{kind}_{k}_v" for switch in ("sr", "ss") for kind in ("level", "held")
+                       for k in range(1, PEDESTAL_POINTS + 1))
 SWITCH_NAMES = (
     "release_in_closed_v", "release_in_open_v", "release_t_closed_v", "release_t_open_v",
-    "sr_low_v", "sr_high_v", "ss_low_v", "ss_high_v", "in_low_v", "in_high_v",
-    "hr_max_v", "hs_max_v",
-)
+    "kick_early_v", "kick_before_v", "kick_after_v", "hr_max_v", "hs_max_v",
+) + PEDESTAL_NAMES
 JOIN_NAMES = ("cjoin_in", "cjoin_out", "cjoin_in_out")
 
 # Follower gain and offset are fitted over the CTIA output window
@@ -33,12 +37,30 @@ FOLLOWER_FIT_V = (0.85, 1.6)
 # The OTA's output range ends where its incremental gain falls to this share of its peak
 WINDOW_GAIN_SHARE = 0.1
 
-PARAMETER_NAMES = (
+# Output levels of the A0 table, and the half width of the sweep fitted at each
+A0_LEVELS = tuple(round(0.8 + 0.1 * k, 2) for k in range(15))
+A0_FIT_HALF_WIDTH = 0.05
+
+SCALAR_NAMES = (
     "vref", "cpd", "idark", "cfb", "cf", "cin_high", "cin_low", "cout_high", "cout_low",
-    "cds_tracking", "cr", "gm", "a0", "window_low", "window_high", "reset_pedestal",
-    "gain_pedestal", "sr_pedestal", "sr_pedestal_slope", "ss_pedestal", "ss_pedestal_slope",
-    "hr_max", "hs_max", "follower_gain", "follower_offset", "follower_max",
+    "cds_tracking", "cr", "gm", "window_low", "window_high", "reset_pedestal", "gain_pedestal",
+    "sr_kick", "hr_max", "hs_max", "follower_gain", "follower_offset", "follower_max",
 )
+
+# Tables, each a list of levels and a list of values: (levels, values, points)
+TABLES = (
+    ("sr_level", "sr_pedestal", PEDESTAL_POINTS),
+    ("ss_level", "ss_pedestal", PEDESTAL_POINTS),
+    ("a0_level", "a0", len(A0_LEVELS)),
+)
+
+
+def table_names(prefix, points):
+    return tuple(f"{prefix}_{k}" for k in range(1, points + 1))
+
+
+PARAMETER_NAMES = SCALAR_NAMES + tuple(
+    name for levels, values, points in TABLES for name in table_names(levels, points) + table_names(values, points))
 
 _SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 _CAPACITOR = re.compile(r"^\s*(c\w+)\s+\S+\s+\S+\s+([-+]?\d*\.?\d+(?:e[-+]?\d+)?)([fpnum]?)\s*$", re.I)
@@ -116,6 +138,75 @@ def join_capacitances(text):
     return found
 
 
+def interpolate(levels, values, level):
+    """Linear interpolation in a table of rising levels, held at its end values outside it."""
+    if len(levels) != len(values) or len(levels) < 2:
+        raise ModelParamError("a table needs at least two levels and one value for each")
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise ModelParamError(f"table levels {list(levels)} do not rise")
+    if level <= levels[0]:
+        return values[0]
+    if level >= levels[-1]:
+        return values[-1]
+    k = next(k for k in range(1, len(levels)) if level <= levels[k])
+    share = (level - levels[k - 1]) / (levels[k] - levels[k - 1])
+    return values[k - 1] + share * (values[k] - values[k - 1])
+
+
+def pedestal_table(switches, switch):
+    """Levels and pedestals of one sampling switch, sorted by level.
+
+    A pedestal is the held sample less the CTIA level just before the switch opened.
+    """
+    points = sorted((switches[f"{switch}_level_{k}_v"],
+                     switches[f"{switch}_held_{k}_v"] - switches[f"{switch}_level_{k}_v"])
+                    for k in range(1, PEDESTAL_POINTS + 1))
+    levels = [level for level, _ in points]
+    if any(b - a < 1e-3 for a, b in zip(levels, levels[1:])):
+        raise ModelParamError(f"the {switch} pedestal probes sit at {levels} V, not at {PEDESTAL_POINTS} distinct levels")
+    return levels, [pedestal for _, pedestal in points]
+
+
+def a0_table(rows, levels=A0_LEVELS, half_width=A0_FIT_HALF_WIDTH):
+    """OTA DC gain at each output level, from a straight fit of inn against out around it.
+
+    rows hold (source, out, source, inn) of an inverting stage around the reference.
+    """
+    gains = []
+    for level in levels:
+        points = [(row[1], row[3]) for row in rows if abs(row[1] - level) <= half_width + 1e-9]
+        if len(points) < 3:
+            raise ModelParamError(f"the OTA sweep has {len(points)} points within {half_width} V of {level} V")
+        count = len(points)
+        mean_out = sum(out for out, _ in points) / count
+        mean_inn = sum(inn for _, inn in points) / count
+        spread = sum((out - mean_out) ** 2 for out, _ in points)
+        slope = sum((out - mean_out) * (inn - mean_inn) for out, inn in points) / spread if spread > 0 else 0.0
+        if not slope < 0:
+            raise ModelParamError(f"the OTA shows no inverting gain at {level} V")
+        gains.append(-1.0 / slope)
+    return list(levels), gains
+
+
+def sr_kick(switches):
+    """Step of the CTIA output as sr opens, less the drift of the 40 ns before the edge."""
+    s = switches
+    return (s["kick_after_v"] - s["kick_before_v"]) - (s["kick_before_v"] - s["kick_early_v"])
+
+
+def table(params, levels, values, points):
+    """One table of a parameter set as two lists."""
+    return ([params[name] for name in table_names(levels, points)],
+            [params[name] for name in table_names(values, points)])
+
+
+def put_table(result, levels_name, values_name, levels, values):
+    for name, value in zip(table_names(levels_name, len(levels)), levels):
+        result[name] = value
+    for name, value in zip(table_names(values_name, len(values)), values):
+        result[name] = value
+
+
 def dark_current(temp_c):
     return DARK_CURRENT_AT_70C * 2.0 ** ((temp_c - 70.0) / DARK_DOUBLING_C)
 
@@ -139,9 +230,8 @@ def parameters(blocks, switches, swing_rows, follower_rows, joins, temp_c):
     cout_low = (b["tn_low_out_ff"] - b["tn_low_transfer_ff"]) * femto + cout_ota + joins["cjoin_out"]
 
     gm = b["ota_gm_us"] * 1e-6
-    go = b["ota_go_ns"] * 1e-9
-    if gm <= 0 or go <= 0:
-        raise ModelParamError(f"OTA gm {gm:.4g} S and output conductance {go:.4g} S must be positive")
+    if gm <= 0:
+        raise ModelParamError(f"OTA gm {gm:.4g} S must be positive")
 
     # The reset charge lands on in and ends on Cf. The gain switch charge lands on t, and with in
     # held at vref it moves out by q/C2, which is the t step with out held times Cf/Cfb.
@@ -149,15 +239,6 @@ def parameters(blocks, switches, swing_rows, follower_rows, joins, temp_c):
                     * (DETECTOR_CAPACITANCE + b["tn_low_in_ff"] * femto))
     gain_step = s["release_t_open_v"] - s["release_t_closed_v"]
     tn_ratio = b["tn_low_transfer_ff"] / b["tn_transfer_ff"] if b["tn_transfer_ff"] > 0 else 0.0
-
-    # sampling pedestals, linear in the level between the two measured ones
-    span = s["in_high_v"] - s["in_low_v"]
-    if span <= 0:
-        raise ModelParamError("the pedestal levels are not in order")
-    sr_low = s["sr_low_v"] - s["in_low_v"]
-    ss_low = s["ss_low_v"] - s["in_low_v"]
-    sr_slope = (s["sr_high_v"] - s["in_high_v"] - sr_low) / span
-    ss_slope = (s["ss_high_v"] - s["in_high_v"] - ss_low) / span
 
     window_low, window_high = output_window(swing_rows)
     follower_gain, follower_offset, follower_max = follower_fit(follower_rows)
@@ -175,21 +256,20 @@ def parameters(blocks, switches, swing_rows, follower_rows, joins, temp_c):
         "cds_tracking": b["cds_track_ff"] * femto,
         "cr": (b["cds_track_ff"] - b["cds_held_ff"]) * femto,
         "gm": gm,
-        "a0": gm / go,
         "window_low": window_low,
         "window_high": window_high,
         "reset_pedestal": -reset_charge / cf if cf > 0 else 0.0,
         "gain_pedestal": -gain_step * tn_ratio,
-        "sr_pedestal": sr_low + sr_slope * (1.0 - s["in_low_v"]),
-        "sr_pedestal_slope": sr_slope,
-        "ss_pedestal": ss_low + ss_slope * (1.0 - s["in_low_v"]),
-        "ss_pedestal_slope": ss_slope,
+        "sr_kick": sr_kick(s),
         "hr_max": s["hr_max_v"],
         "hs_max": s["hs_max_v"],
         "follower_gain": follower_gain,
         "follower_offset": follower_offset,
         "follower_max": follower_max,
     }
+    put_table(result, "sr_level", "sr_pedestal", *pedestal_table(s, "sr"))
+    put_table(result, "ss_level", "ss_pedestal", *pedestal_table(s, "ss"))
+    put_table(result, "a0_level", "a0", *a0_table(swing_rows))
     check(result)
     return result
 
@@ -199,16 +279,27 @@ def check(params):
     for name in PARAMETER_NAMES:
         if name not in params or not math.isfinite(params[name]):
             raise ModelParamError(f"parameter {name} is missing or not finite")
-    for name in ("cfb", "cf", "cin_high", "cin_low", "cout_high", "cout_low", "cds_tracking", "cr",
-                 "gm", "a0", "cpd"):
+    unknown = sorted(set(params) - set(PARAMETER_NAMES))
+    if unknown:
+        raise ModelParamError(f"unknown parameters {', '.join(unknown)}")
+    positive = ("cfb", "cf", "cin_high", "cin_low", "cout_high", "cout_low", "cds_tracking", "cr", "gm", "cpd")
+    for name in positive + table_names("a0", len(A0_LEVELS)):
         if params[name] <= 0:
             raise ModelParamError(f"parameter {name} = {params[name]:.4g} must be positive")
+    for levels, values, points in TABLES:
+        levels_found = table(params, levels, values, points)[0]
+        if any(b <= a for a, b in zip(levels_found, levels_found[1:])):
+            raise ModelParamError(f"{levels}_1 to {levels}_{points} do not rise")
     if params["cfb"] >= params["cf"]:
         raise ModelParamError(f"high-gain Cfb {params['cfb']:.4g} F is not below Cf {params['cf']:.4g} F")
     if not params["window_low"] < params["vref"] < params["window_high"]:
         raise ModelParamError("the output window does not hold the reference level")
     if params["hr_max"] <= params["vref"] or params["hs_max"] <= params["vref"]:
         raise ModelParamError("a sample stops following below the reference level")
+
+
+def a0_at(params, level):
+    return interpolate(*table(params, "a0_level", "a0", len(A0_LEVELS)), level)
 
 
 def loop_time_constants(params):
@@ -249,6 +340,8 @@ def read_parameters(path):
             continue
         if len(fields) != 2 or fields[0] not in PARAMETER_NAMES:
             raise ModelParamError(f"{path} line {number}: not a parameter and a value: {line.strip()!r}")
+        if fields[0] in params:
+            raise ModelParamError(f"{path} line {number}: {fields[0]} is given twice")
         try:
             params[fields[0]] = float(fields[1])
         except ValueError:

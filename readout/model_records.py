@@ -55,19 +55,20 @@ def n_int(vvp, params, work, out):
     write_csv(out, ("n_int", "iph_pa", "cds_mv"), rows)
 
 
-def corners(vvp, runs, work, out):
+def corners(vvp, runs, work, out, names=CORNERS):
     """High-gain output of the model at each corner's own parameters, beside that corner's transistors."""
     rows = []
-    for corner in CORNERS:
+    for corner in names:
         run_dir = Path(f"{runs}.{corner}") / "spec" / "model" / corner
         params = run_dir / "model_params.txt"
         model_params.read_parameters(params)
         transistor_mv = RunLog.read(run_dir / "frame.log").value("transistor_mv")
         model_mv = frame(vvp, params, work)
-        rows.append((corner, round(model_mv, 4), round(transistor_mv, 4),
-                     round(error_pct(model_mv, transistor_mv), 4)))
-        print(f"model records: {corner} model {model_mv:.2f} mV, transistors {transistor_mv:.2f} mV", flush=True)
-    write_csv(out, ("corner", "model_mv", "transistor_mv", "error_pct"), rows)
+        signed = error_pct(model_mv, transistor_mv)
+        rows.append((corner, round(model_mv, 4), round(transistor_mv, 4), round(signed, 4)))
+        print(f"model records: {corner} model {model_mv:.2f} mV, transistors {transistor_mv:.2f} mV, "
+              f"{signed:+.2f}%", flush=True)
+    write_csv(out, ("corner", "model_mv", "transistor_mv", "error_signed_pct"), rows)
 
 
 def main(argv=None):

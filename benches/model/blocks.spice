@@ -41,7 +41,7 @@ Vota_gm_inp ota_gm_inp 0 0.9 ac 1
 Vota_gm_inn ota_gm_inn 0 0.9
 Vota_gm_out ota_gm_out 0 1.2
 
-* OTA output admittance and inn-to-out coupling, out driven
+* OTA output capacitance and inn-to-out coupling, out driven
 Xota_out vdd 0 ota_out_inp ota_out_inn ota_out_out iref vbpc vbn vbnc ota
 Vota_out_inp ota_out_inp 0 0.9
 Vota_out_inn ota_out_inn 0 0.9
@@ -53,7 +53,10 @@ Vota_in_inp ota_in_inp 0 0.9
 Vota_in_inn ota_in_inn 0 0.9 ac 1
 Vota_in_out ota_in_out 0 1.2
 
-* OTA output range, as an inverting stage of gain 10 around vref
+* OTA output range and gain, as an inverting stage of gain 10 around vref
+* The 10 GOhm feedback loads out by 0.1 nS, which lowers the A0 read from this sweep by about 4%
+* and the model's high-gain output by under 0.1%. Larger resistors let the input pair's leakage
+* lift out by up to 1 V.
 Xota_swing vdd 0 vref ota_swing_inn ota_swing_out iref vbpc vbn vbnc ota
 Vota_swing ota_swing_src 0 0.9
 Rota_swing_in ota_swing_src ota_swing_inn 1g
@@ -91,17 +94,16 @@ let tn_low_in_ff = -imag(i(vtn_low_in))/omega*1e15
 let tn_low_transfer_ff = imag(i(vtn_low_out))/omega*1e15
 let tn_low_out_ff = -imag(i(vtn_lowd_out))/omega*1e15
 let ota_gm_us = real(i(vota_gm_out))*1e6
-let ota_go_ns = -real(i(vota_out_out))*1e9
 let ota_out_ff = -imag(i(vota_out_out))/omega*1e15
 let ota_in_out_ff = imag(i(vota_out_inn))/omega*1e15
 let ota_in_ff = -imag(i(vota_in_inn))/omega*1e15
 let cds_track_ff = -imag(i(vcds_track_in))/omega*1e15
 let cds_held_ff = -imag(i(vcds_held_in))/omega*1e15
 print tn_in_ff tn_transfer_ff tn_out_ff tn_low_in_ff tn_low_transfer_ff tn_low_out_ff
-print ota_gm_us ota_go_ns ota_out_ff ota_in_out_ff ota_in_ff
+print ota_gm_us ota_out_ff ota_in_out_ff ota_in_ff
 print cds_track_ff cds_held_ff
 
-* OTA output against its input, out from 0 V to the supply
+* OTA output against its input, out from 0 V to the supply, for the window and A0
 dc vota_swing 0.99 0.57 -2m
 wrdata ota_swing.txt v(ota_swing_out) v(ota_swing_inn)
 

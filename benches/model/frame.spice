@@ -12,14 +12,14 @@ Channel high-gain frame for the model comparison
 Vrstn rstn_src 0 pwl(0 0 2u 0 2.01u {vddd})
 Rrstn rstn_src rst_n 1k
 Rgl gl_src gain_low 1k
-Xseq vseq 0 rst_n gain_low rst gain sr ss valid sequencer_bench
+Xseq vseq 0 rst_n gain_low rst gain sr ss valid sequencer_bench n_int=$N_INT
 Xdet pd light 0 detector
 Xch vdd vddd 0 iref vref pd rst gain sr ss outr outs channel
 Cload_r outr 0 1p
 Cload_s outs 0 1p
 
-* One high-gain frame at 20 pA
-Vlight light 0 20
+* One high-gain frame
+Vlight light 0 $LIGHT_PA
 Vgl gl_src 0 0
 
 * Kit MIM units with their series resistors raised, before any analysis
@@ -28,12 +28,13 @@ Vgl gl_src 0 0
 .control
 set num_threads=1
 save v(outs) v(outr) v(valid) v(xch.out)
-tran 20n 64u 0 50n uic
+tran 20n $STOP_US 0 50n uic
 let cds = v(outs) - v(outr)
 meas tran t_read when v(valid)=0.5 rise=1
 let t_cds = t_read + 2u
 meas tran cds_v find cds at=$&t_cds
 let transistor_mv = 1000*cds_v
-print transistor_mv
+let t_read_us = 1e6*t_read
+print transistor_mv t_read_us
 .endc
 .end

@@ -2,6 +2,7 @@ Channel switches for the model parameters
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/cells/channel.spice
 .option method=gear reltol=1e-4
 
 * A 1 TOhm shunt on every node gives the bias chain and the floating t an operating point.
@@ -33,17 +34,45 @@ Cpd release_in 0 1.3p
 Vrelease release_src 0 0.9
 Rrelease release_src release_out 100
 
-* Sampling pedestals at two CTIA levels, driven through 1 kOhm
-Xped_low ped_low_in sr_h sr_hb ss_h ss_hb ped_low_hr ped_low_hs 0 cds
-Xfr_low vdd 0 ped_low_hr fr_low iref follower
-Xfs_low vdd 0 ped_low_hs fs_low iref follower
-Vped_low ped_low_src 0 1.0
-Rped_low ped_low_src ped_low_in 1k
-Xped_high ped_high_in sr_h sr_hb ss_h ss_hb ped_high_hr ped_high_hs 0 cds
-Xfr_high vdd 0 ped_high_hr fr_high iref follower
-Xfs_high vdd 0 ped_high_hs fs_high iref follower
-Vped_high ped_high_src 0 1.4
-Rped_high ped_high_src ped_high_in 1k
+* Sampling pedestals at five CTIA levels
+* Each probe has its own bias and shifters, so that its switch edges and vclamp are those of one
+* channel. A 1 GOhm source sets the level and leaves in as capacitive as the CTIA output, whose
+* T-network and OTA add about 60 fF to the CDS. The follower loads of the column's next stage
+* move the sr pedestal by about 0.4 mV at 0.88 V, so they are kept.
+.subckt pedestal_probe vdd vddd vss sr_a ss_a level in hr hs
+Iref iref vss 1u
+Xbias vdd vss iref vbpc vbn vbnc vclamp bias
+Xshift_sr vclamp vddd vss sr_a sr_h sr_hb level_shifter
+Xshift_ss vdd vddd vss ss_a ss_h ss_hb level_shifter
+Rsource level in 1g
+Cctia in vss 60f
+Xcds in sr_h sr_hb ss_h ss_hb hr hs vss cds
+Xfr vdd vss hr outr iref follower
+Xfs vdd vss hs outs iref follower
+Cload_r outr vss 1p
+Cload_s outs vss 1p
+.ends pedestal_probe
+
+Vped_1 ped_1 0 0.85
+Vped_2 ped_2 0 0.95
+Vped_3 ped_3 0 1.1
+Vped_4 ped_4 0 1.3
+Vped_5 ped_5 0 1.6
+Xped_1 vdd vddd 0 sr_a ss_a ped_1 ped_1_in ped_1_hr ped_1_hs pedestal_probe
+Xped_2 vdd vddd 0 sr_a ss_a ped_2 ped_2_in ped_2_hr ped_2_hs pedestal_probe
+Xped_3 vdd vddd 0 sr_a ss_a ped_3 ped_3_in ped_3_hr ped_3_hs pedestal_probe
+Xped_4 vdd vddd 0 sr_a ss_a ped_4 ped_4_in ped_4_hr ped_4_hs pedestal_probe
+Xped_5 vdd vddd 0 sr_a ss_a ped_5 ped_5_in ped_5_hr ped_5_hs pedestal_probe
+
+* Kick of the sr opening on the CTIA output, on a dark channel in high gain
+* Its switches open on the edges above. out is still settling from the gain release when sr opens,
+* so the drift over the 40 ns before the edge is taken off the step over the 40 ns across it.
+Xkick vdd vddd 0 kick_iref vref kick_pd rst_a gain_a sr_a ss_a kick_outr kick_outs channel
+Ikick_iref kick_iref 0 1u
+Vref vref 0 0.9
+Ckick_pd kick_pd 0 1.3p
+Ckick_r kick_outr 0 1p
+Ckick_s kick_outs 0 1p
 
 * Sample levels of an overloaded CTIA, both switches closed
 * The ramp reaches 2.7 V at 5 us and holds, as a clipped CTIA output does until reset.
@@ -63,12 +92,29 @@ meas tran release_in_closed_v find v(release_in) at=0.9u
 meas tran release_in_open_v find v(release_in) at=3.9u
 meas tran release_t_closed_v find v(xtn_release.t) at=3.9u
 meas tran release_t_open_v find v(xtn_release.t) at=5.9u
-meas tran sr_low_v find v(ped_low_hr) at=7.5u
-meas tran sr_high_v find v(ped_high_hr) at=7.5u
-meas tran ss_low_v find v(ped_low_hs) at=9.5u
-meas tran ss_high_v find v(ped_high_hs) at=9.5u
-meas tran in_low_v find v(ped_low_in) at=9.5u
-meas tran in_high_v find v(ped_high_in) at=9.5u
+meas tran sr_level_1_v find v(ped_1_in) at=5.9u
+meas tran sr_held_1_v find v(ped_1_hr) at=7.5u
+meas tran sr_level_2_v find v(ped_2_in) at=5.9u
+meas tran sr_held_2_v find v(ped_2_hr) at=7.5u
+meas tran sr_level_3_v find v(ped_3_in) at=5.9u
+meas tran sr_held_3_v find v(ped_3_hr) at=7.5u
+meas tran sr_level_4_v find v(ped_4_in) at=5.9u
+meas tran sr_held_4_v find v(ped_4_hr) at=7.5u
+meas tran sr_level_5_v find v(ped_5_in) at=5.9u
+meas tran sr_held_5_v find v(ped_5_hr) at=7.5u
+meas tran ss_level_1_v find v(ped_1_in) at=7.9u
+meas tran ss_held_1_v find v(ped_1_hs) at=9.5u
+meas tran ss_level_2_v find v(ped_2_in) at=7.9u
+meas tran ss_held_2_v find v(ped_2_hs) at=9.5u
+meas tran ss_level_3_v find v(ped_3_in) at=7.9u
+meas tran ss_held_3_v find v(ped_3_hs) at=9.5u
+meas tran ss_level_4_v find v(ped_4_in) at=7.9u
+meas tran ss_held_4_v find v(ped_4_hs) at=9.5u
+meas tran ss_level_5_v find v(ped_5_in) at=7.9u
+meas tran ss_held_5_v find v(ped_5_hs) at=9.5u
+meas tran kick_early_v find v(xkick.out) at=5.94u
+meas tran kick_before_v find v(xkick.out) at=5.98u
+meas tran kick_after_v find v(xkick.out) at=6.02u
 meas tran hr_max_v find v(clamp_hr) at=10u
 meas tran hs_max_v find v(clamp_hs) at=10u
 .endc

@@ -1,8 +1,10 @@
 # Model parameter test cases
 #
 # Writes the model_* folders beside this file: ngspice-like logs of the block and switch decks with
-# round values, an OTA sweep whose gain is 40000 from 0.5 V to 2.5 V and 100 outside, and a follower
-# of gain 0.95 and offset 0.6 V that tops out at 3.1 V. Run: python3 tests/cases/model_cases.py
+# round values, an OTA sweep whose gain is 30000 + 20000 (out - 0.8 V) from 0.5 V to 2.5 V and 100
+# outside, and a follower of gain 0.95 and offset 0.6 V that tops out at 3.1 V. The pedestal probes
+# hold sr pedestals of 3.6, 2.1, 0.7, 0 and -0.2 mV and ss pedestals of 0.3, 0.2, 0, -0.1 and
+# -0.25 mV, and the sr kick is -5.8 mV. Run: python3 tests/cases/model_cases.py
 
 from pathlib import Path
 
@@ -10,15 +12,29 @@ cases = Path(__file__).resolve().parent
 
 BLOCKS = {
     "tn_in_ff": 44.0, "tn_transfer_ff": 2.0, "tn_out_ff": 42.0, "tn_low_in_ff": 46.0,
-    "tn_low_transfer_ff": 24.0, "tn_low_out_ff": 304.0, "ota_gm_us": 120.0, "ota_go_ns": 3.0,
+    "tn_low_transfer_ff": 24.0, "tn_low_out_ff": 304.0, "ota_gm_us": 120.0,
     "ota_out_ff": 16.03, "ota_in_out_ff": 0.03, "ota_in_ff": 132.03, "cds_track_ff": 1030.0,
     "cds_held_ff": 915.0,
 }
+SR_PEDESTALS = ((0.85, 3.6e-3), (0.95, 2.1e-3), (1.1, 0.7e-3), (1.3, 0.0), (1.6, -0.2e-3))
+SS_PEDESTALS = ((0.845, 0.3e-3), (0.945, 0.2e-3), (1.095, 0.0), (1.295, -0.1e-3), (1.595, -0.25e-3))
+
+
+def pedestal_probes(order=range(5)):
+    values = {}
+    for k, index in enumerate(order, start=1):
+        for switch, table in (("sr", SR_PEDESTALS), ("ss", SS_PEDESTALS)):
+            level, pedestal = table[index]
+            values[f"{switch}_level_{k}_v"] = level
+            values[f"{switch}_held_{k}_v"] = level + pedestal
+    return values
+
+
 SWITCHES = {
     "release_in_closed_v": 0.9, "release_in_open_v": 0.9002, "release_t_closed_v": 0.9,
-    "release_t_open_v": 0.9005, "sr_low_v": 1.002, "sr_high_v": 1.399, "ss_low_v": 1.0005,
-    "ss_high_v": 1.3995, "in_low_v": 1.0, "in_high_v": 1.4, "hr_max_v": 1.65, "hs_max_v": 2.48,
-}
+    "release_t_open_v": 0.9005, "kick_early_v": 0.8858, "kick_before_v": 0.886, "kick_after_v": 0.8804,
+    "hr_max_v": 1.65, "hs_max_v": 2.48,
+} | pedestal_probes()
 
 
 def log(values, title, failed=()):
@@ -35,11 +51,12 @@ def log(values, title, failed=()):
 
 def swing():
     # inverting stage of gain 10 around 0.9 V: source, out, source, inn
-    rows, inn, out = [], 0.9 - 0.4 / 40000 - 0.5 / 100, 0.0
+    rows, inn, out = [], 0.9, 0.0
     while out < 3.0:
         rows.append((0.9 - (out - 0.9) / 10, out, 0.9 - (out - 0.9) / 10, inn))
         step = 0.01
-        gain = 40000 if 0.5 <= out + step / 2 <= 2.5 else 100
+        middle = out + step / 2
+        gain = 30000 + 20000 * (middle - 0.8) if 0.5 <= middle <= 2.5 else 100
         out += step
         inn -= step / gain
     return "".join(f" {a:.10e}  {b:.10e}  {c:.10e}  {d:.10e} \n" for a, b, c, d in rows)
@@ -63,6 +80,8 @@ def write(folder, blocks=BLOCKS, switches=SWITCHES, failed=(), swing_text=None, 
 
 
 write("model_good")
-write("model_failed_measure", failed=("sr_high_v",))
+write("model_failed_measure", failed=("sr_held_4_v",))
+write("model_pedestals_reversed", switches=SWITCHES | pedestal_probes(order=range(4, -1, -1)))
+write("model_pedestals_one_level", switches=SWITCHES | {"sr_level_3_v": 0.95, "sr_held_3_v": 0.9507})
 write("model_garbled", swing_text=swing().replace("e-01", "e-0l", 3))
 write("model_negative_cap", blocks=BLOCKS | {"tn_transfer_ff": -2.0, "tn_low_transfer_ff": -24.0})
