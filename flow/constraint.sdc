@@ -4,6 +4,11 @@ current_design sequencer
 # Keep this line literal: the platform reads the synthesis target from it
 set clk_period 1000
 
+# Let the timing script time a faster clock as well, which shows the logic depth that 1 MHz hides
+if {[info exists ::env(TIMING_PERIOD)]} {
+    set clk_period $::env(TIMING_PERIOD)
+}
+
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]

@@ -94,6 +94,23 @@ def worst_slack(setup, hold):
     return min(setup, hold)
 
 
+def design_size(logs):
+    """Cell count and area (um2) of the finished design, fill cells left out as the flow counts them."""
+    path = Path(logs) / "6_report.json"
+    try:
+        metrics = json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise ReadoutError(f"{path} is not JSON: {error}") from None
+
+    count = metrics.get("finish__design__instance__count")
+    area = metrics.get("finish__design__instance__area")
+    if not isinstance(count, int) or isinstance(count, bool) or count <= 0:
+        raise ReadoutError(f"{path}: finish__design__instance__count is {count!r}, not a cell count")
+    if not isinstance(area, (int, float)) or isinstance(area, bool) or not area > 0:
+        raise ReadoutError(f"{path}: finish__design__instance__area is {area!r}, not an area")
+    return count, float(area)
+
+
 def route_drc_entries(text):
     """Violations listed in the detailed router's DRC report."""
     return sum(1 for line in text.splitlines() if re.match(r"\s*violation type:", line))
@@ -125,9 +142,11 @@ def flow_violations(reports, logs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Slack and violations of the routed sequencer.")
-    parser.add_argument("--slow", type=Path, required=True, help="OpenSTA log at the slow corner")
-    parser.add_argument("--fast", type=Path, required=True, help="OpenSTA log at the fast corner")
+    parser = argparse.ArgumentParser(description="Slack, violations and size of the routed sequencer.")
+    parser.add_argument("--slow", type=Path, required=True, help="OpenSTA log at the slow corner, 1 MHz")
+    parser.add_argument("--fast", type=Path, required=True, help="OpenSTA log at the fast corner, 1 MHz")
+    parser.add_argument("--slow-10ns", type=Path, required=True, help="OpenSTA log at the slow corner, 10 ns clock")
+    parser.add_argument("--fast-10ns", type=Path, required=True, help="OpenSTA log at the fast corner, 10 ns clock")
     parser.add_argument("--reports", type=Path, required=True, help="the flow's reports folder")
     parser.add_argument("--logs", type=Path, required=True, help="the flow's logs folder")
     args = parser.parse_args(argv)
@@ -135,16 +154,29 @@ def main(argv=None):
     try:
         figures = {}
         violations = 0
+
+        # Judge setup and hold at 1 MHz
         for corner, path in (("slow", args.slow), ("fast", args.fast)):
             setup, hold, count = timing(read_text(path), str(path))
-            print(f"{corner}: worst setup slack {setup:.4f} ns, worst hold slack {hold:.4f} ns, "
+            print(f"{corner}, 1 MHz: worst setup slack {setup:.4f} ns, worst hold slack {hold:.4f} ns, "
                   f"{count} limit or constraint violations")
+            figures[f"setup_slack_{corner}_ns"] = setup
+            figures[f"hold_slack_{corner}_ns"] = hold
             figures[f"slack_{corner}_ns"] = worst_slack(setup, hold)
             violations += count
+
+        # Show the logic depth on a 10 ns clock
+        for corner, path in (("slow", args.slow_10ns), ("fast", args.fast_10ns)):
+            setup, hold, count = timing(read_text(path), str(path))
+            print(f"{corner}, 10 ns clock: worst setup slack {setup:.4f} ns, worst hold slack {hold:.4f} ns, "
+                  f"{count} limit or constraint violations")
+            figures[f"setup_slack_10ns_{corner}_ns"] = setup
 
         for what, count in flow_violations(args.reports, args.logs).items():
             print(f"{what}: {count}")
             violations += count
+
+        cells, area = design_size(args.logs)
     except ReadoutError as error:
         print(f"flow reports failed: {error}", file=sys.stderr)
         return 1
@@ -152,6 +184,8 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print(f"violations = {violations}")
+    print(f"cells = {cells}")
+    print(f"area_um2 = {area:.1f}")
     return 0
 
 

@@ -51,11 +51,11 @@ def run(command, log):
     return text
 
 
-def run_bench(work, name, top, files, figure, marker, model=None):
+def run_bench(work, name, top, files, figure, marker, model=None, sequencer=None):
     """Compile and run one bench, echo what it printed but its figure, and return the figure."""
     if model is not None:
         files = tuple(model if path == "model/channel.sv" else path for path in files)
-    sources = [ROOT / top, ROOT / "rtl/sequencer.sv", *(ROOT / path for path in files)]
+    sources = [ROOT / top, sequencer or ROOT / "rtl/sequencer.sv", *(ROOT / path for path in files)]
     for source in sources:
         if not source.is_file():
             raise ReadoutError(f"{source} is missing")

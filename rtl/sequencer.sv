@@ -26,7 +26,10 @@ module sequencer (
     localparam logic [7:0] RELEASE_CYCLES = 8'd3;
     localparam logic [7:0] READ_CYCLES    = 8'd3;
 
-    phase_t     phase, phase_next;
+    // Yosys would recode the register one-hot and drop the default branch, which leaves an
+    // all-zero state that never returns to IDLE
+    (* fsm_encoding = "none" *) phase_t phase;
+    phase_t     phase_next;
     logic [7:0] count, count_next;
     logic       frame_start;
 
@@ -34,19 +37,8 @@ module sequencer (
     logic [7:0] frame_n_int;
     logic [7:0] frame_n_settle;
 
-    // Skip a phase whose count is zero. n_settle = 0 opens sr straight after
-    // gain release, and n_int = 0 opens sr and ss on the same edge.
-    phase_t after_release, after_settle;
-
-    always_comb begin
-        after_settle = READ;
-        if (frame_n_int != 8'd0)
-            after_settle = INTEGRATE;
-
-        after_release = after_settle;
-        if (frame_n_settle != 8'd0)
-            after_release = SETTLE;
-    end
+    logic [1:0] reset_sync;
+    logic       core_rst_n;
 
     // Step through the phases
     always_comb begin
@@ -65,12 +57,12 @@ module sequencer (
                 end
             RELEASE:
                 if (count == RELEASE_CYCLES - 8'd1) begin
-                    phase_next = after_release;
+                    phase_next = SETTLE;
                     count_next = 8'd0;
                 end
             SETTLE:
                 if (count == frame_n_settle - 8'd1) begin
-                    phase_next = after_settle;
+                    phase_next = INTEGRATE;
                     count_next = 8'd0;
                 end
             INTEGRATE:
@@ -92,9 +84,19 @@ module sequencer (
 
     assign frame_start = (phase_next == RESET) && (phase != RESET);
 
-    // Register state, frame settings and switch drives
+    // Synchronise the reset release
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign core_rst_n = reset_sync[1];
+
+    // Register state, frame settings and switch drives
+    always_ff @(posedge clk or negedge core_rst_n) begin
+        if (!core_rst_n) begin
             phase          <= IDLE;
             count          <= 8'd0;
             frame_gain_low <= 1'b0;
@@ -109,10 +111,11 @@ module sequencer (
             phase <= phase_next;
             count <= count_next;
 
+            // Take a zero count as one, so that no two switch edges share a clock edge
             if (frame_start) begin
                 frame_gain_low <= gain_low;
-                frame_n_int    <= n_int;
-                frame_n_settle <= n_settle;
+                frame_n_int    <= (n_int == 8'd0) ? 8'd1 : n_int;
+                frame_n_settle <= (n_settle == 8'd0) ? 8'd1 : n_settle;
             end
 
             rst   <= (phase_next == IDLE) || (phase_next == RESET);

@@ -3,8 +3,9 @@
 
 module tb_sequencer;
 
-    localparam real PERIOD_NS = 1000.0;
-    localparam real CFB       = 1.915e-15;
+    localparam real PERIOD_NS   = 1000.0;
+    localparam real CFB         = 1.915e-15;
+    localparam int  SYNC_CYCLES = 2;
 
     // Simulated time after which the bench gives up, about ten times its length
     localparam real TIME_LIMIT_NS = 30e6;
@@ -46,6 +47,11 @@ module tb_sequencer;
     int    failures = 0;
     string frame_label = "power-up";
 
+    // Cycles that the reset run of the next frame gains from a release of rst_n, and the extra
+    // cycle that a release inside the synchroniser's window may add (+release_slip)
+    int    release_cycles = 0;
+    int    release_slip   = 0;
+
     task automatic fail(input string message);
         failures++;
         $display("FAIL at %0.1f us, %s: %s", $realtime / 1000.0, frame_label, message);
@@ -66,6 +72,17 @@ module tb_sequencer;
         seen        = {rst, gain, sr, ss, valid};
         have_sample = 1;
     endtask
+
+    // Check that no two switches open on one clock edge
+    logic [3:0] last_switches = 4'b1111;
+    logic [3:0] opened;
+
+    always @(negedge clk) begin
+        opened = last_switches & ~{rst, gain, sr, ss};
+        if (rst_n === 1'b1 && $countones(opened) > 1)
+            fail($sformatf("switches %b opened on one clock edge ({rst, gain, sr, ss})", opened));
+        last_switches = {rst, gain, sr, ss};
+    end
 
     // Take the CDS output 2 us into each read
     real cds      = 0.0;
@@ -120,22 +137,31 @@ module tb_sequencer;
         runs++;
     endtask
 
-    function automatic int frame_cycles();
-        return 4 + 3 + cur_n_settle + cur_n_int + 3;
+    // A zero count runs as one
+    function automatic int effective(input int count);
+        return (count == 0) ? 1 : count;
     endfunction
 
-    // Check one frame against the phase table, run by run
+    function automatic int frame_cycles();
+        return release_cycles + 4 + 3 + effective(cur_n_settle) + effective(cur_n_int) + 3;
+    endfunction
+
+    // Check one frame against the phase table, run by run. After a release of rst_n the reset run
+    // also holds the synchroniser's latency and the idle cycle.
     task automatic check_frame();
         logic g;
         int   count;
+        int   slip;
 
         g    = cur_gain_low;
         runs = 0;
-        add_run("reset",        5'b11110,            4);
+        add_run("reset",        5'b11110,            release_cycles + 4);
         add_run("gain release", 5'b01110,            3);
-        add_run("settle",       {1'b0, g, 3'b110},   cur_n_settle);
-        add_run("integrate",    {1'b0, g, 3'b010},   cur_n_int);
+        add_run("settle",       {1'b0, g, 3'b110},   effective(cur_n_settle));
+        add_run("integrate",    {1'b0, g, 3'b010},   effective(cur_n_int));
         add_run("read",         {1'b0, g, 3'b001},   3);
+        slip = (release_cycles > 0) ? release_slip : 0;
+        release_cycles = 0;
 
         for (int k = 0; k < runs; k++) begin
             if (!have_sample)
@@ -146,11 +172,14 @@ module tb_sequencer;
             end
 
             count = 0;
-            while (seen === run_levels[k] && count <= run_cycles[k] + 2) begin
+            while (seen === run_levels[k] && count <= run_cycles[k] + 2 + slip) begin
                 count++;
                 next_sample();
             end
-            if (count != run_cycles[k])
+            if (k == 0 && count > run_cycles[k] && count <= run_cycles[k] + slip)
+                $display("  %s lasted %0d cycles, %0d more than without a split release",
+                         run_name[k], count, count - run_cycles[k]);
+            else if (count != run_cycles[k])
                 fail($sformatf("%s lasted %0d cycles, not %0d (then outputs %b)",
                                run_name[k], count, run_cycles[k], seen));
         end
@@ -191,6 +220,21 @@ module tb_sequencer;
         cur_n_settle = next_n_settle;
     endtask
 
+    // Release rst_n 250 ns before a rising edge. With SPLIT_RELEASE the bench holds part of the
+    // routed reset tree low until just after that edge, as a release inside its skew would.
+    task automatic release_reset();
+`ifdef SPLIT_RELEASE
+        hold_split_release();
+`endif
+        rst_n          = 1'b1;
+        have_sample    = 0;
+        release_cycles = SYNC_CYCLES;
+        @(posedge clk);
+`ifdef SPLIT_RELEASE
+        #1 free_split_release();
+`endif
+    endtask
+
     // Assert rst_n a given time into the next frame, check that every switch closes, then release it
     task automatic reset_in_frame(input string label, input int cycles_in, input real offset_ns);
         frame_label = $sformatf("rst_n asserted %0d cycles and %0.0f ns into a frame, %s",
@@ -214,9 +258,7 @@ module tb_sequencer;
         apply_plan();
 
         #250;
-        rst_n       = 1'b1;
-        have_sample = 0;
-        @(posedge clk);
+        release_reset();
     endtask
 
     // Compare a measured figure with its expected value
@@ -232,6 +274,15 @@ module tb_sequencer;
     endtask
 
     real hg_dark, hg_10, hg_20, hg_20_short, lg_dark, lg_20;
+
+`ifdef SPLIT_RELEASE
+    `include "split_release.svh"
+`endif
+
+    initial begin
+        if ($test$plusargs("release_slip"))
+            release_slip = 1;
+    end
 
     initial begin
         #(TIME_LIMIT_NS);
@@ -250,8 +301,7 @@ module tb_sequencer;
         rst_n = 1'b0;
         repeat (2) @(negedge clk);
         #250;
-        rst_n = 1'b1;
-        @(posedge clk);
+        release_reset();
 
         // Typical settings, high then low gain
         $display("typical frames");
@@ -317,6 +367,18 @@ module tb_sequencer;
         reset_in_frame("in reset, with a new n_int", 2, 100.0);
         plan(1'b0, 20, 30);
         frame("after reset in reset", 0.0, -1);
+        plan(1'b0, 20, 30);
+        reset_in_frame("in gain release", 4 + 1, 400.0);
+        plan(1'b0, 20, 30);
+        reset_in_frame("in the synchroniser's latency", 0, 300.0);
+        plan(1'b0, 20, 30);
+        reset_in_frame("in the idle cycle", 1, 300.0);
+        plan(1'b0, 20, 30);
+        frame("after reset in the idle cycle", 0.0, -1);
+        plan(1'b1, 20, 4);
+        reset_in_frame("in settle", 4 + 3 + 12, 600.0);
+        plan(1'b0, 20, 30);
+        frame("after reset in settle, low gain", 0.0, -1);
 
         // CDS output of the model at the typical settings
         $display("channel model");
@@ -353,6 +415,7 @@ module tb_sequencer;
         expect_near("CDS output ratio of low to high gain", (lg_20 - lg_dark) / (hg_20 - hg_dark),
                     channel.cfb / channel.cf, 0.1);
 
+        $display("  frames read: %0d", cds_reads);
         $display("failures = %0d", failures);
         $finish;
     end

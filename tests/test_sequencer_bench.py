@@ -9,6 +9,7 @@ from readout.sequencer_bench import BENCHES, main, read_count, run_bench
 
 # The sequencer_* cases are written by hand in the form of the testbench's output
 CASES = Path(__file__).parent / "cases"
+SEQUENCER = Path(__file__).resolve().parents[1] / "rtl/sequencer.sv"
 PASS = (CASES / "sequencer_pass/tb_sequencer.log").read_text()
 FAILURES = (CASES / "sequencer_failures/tb_sequencer.log").read_text()
 
@@ -58,3 +59,47 @@ def test_command_exits_non_zero_without_figures(tmp_path, capsys):
     status = main(["--work", str(tmp_path), "--model", str(tmp_path / "none.sv")])
     assert status == 1
     assert "failures =" not in capsys.readouterr().out
+
+
+def edited_sequencer(tmp_path, old, new):
+    """A copy of the sequencer with one edit, which must apply."""
+    text = SEQUENCER.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "sequencer.sv"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def run_testbench(tmp_path, sequencer=None):
+    name, top, files, figure, marker = BENCHES[0]
+    count = run_bench(tmp_path, name, top, files, figure, marker, sequencer=sequencer)
+    return count, (tmp_path / "tb_sequencer.log").read_text()
+
+
+def test_testbench_passes_the_sequencer(tmp_path):
+    count, log = run_testbench(tmp_path)
+    assert count == 0
+    assert "frames read: 31" in log
+
+
+def test_testbench_catches_a_zero_count_that_is_not_raised_to_one(tmp_path):
+    sequencer = edited_sequencer(tmp_path, "(n_int == 8'd0) ? 8'd1 : n_int", "n_int")
+    count, log = run_testbench(tmp_path, sequencer)
+    assert count > 0
+    assert "frame 'n_int 0' (gain_low 0, n_int 0, n_settle 30): integrate lasted 4 cycles, not 1" in log
+
+
+def test_testbench_catches_a_missing_synchroniser(tmp_path):
+    sequencer = edited_sequencer(tmp_path, "assign core_rst_n = reset_sync[1];", "assign core_rst_n = rst_n;")
+    count, log = run_testbench(tmp_path, sequencer)
+    assert count > 0
+    assert "frame 'first after reset' (gain_low 0, n_int 20, n_settle 30): reset lasted 4 cycles, not 6" in log
+
+
+def test_testbench_catches_a_synchroniser_of_three_flops(tmp_path):
+    sequencer = edited_sequencer(tmp_path, "assign core_rst_n = reset_sync[1];",
+                                 "logic third;\n    always_ff @(posedge clk or negedge rst_n) "
+                                 "third <= !rst_n ? 1'b0 : reset_sync[1];\n    assign core_rst_n = third;")
+    count, log = run_testbench(tmp_path, sequencer)
+    assert count > 0
+    assert "reset lasted 7 cycles, not 6" in log
