@@ -10,8 +10,9 @@
 * The transient then powers the channel up, because the d_cosim bridges stall ngspice's operating
 * point search. The channel settles well inside the 2.5 us before the first frame.
 
-* release from reset at 2 us, so the first frame starts on the 2.5 us clock edge
-Vrstn rstn_src 0 pwl(0 0 2u 0 2.01u {vddd})
+* release from reset at 0.2 us, so that after the two synchroniser cycles and the idle cycle
+* the first frame starts on the 2.5 us clock edge
+Vrstn rstn_src 0 pwl(0 0 0.2u 0 0.21u {vddd})
 Rrstn rstn_src rst_n 1k
 Rgl gl_src gain_low 1k
 Xseq vseq 0 rst_n gain_low rst gain sr ss valid sequencer_bench

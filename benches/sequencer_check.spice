@@ -14,9 +14,10 @@ xrep2 rep1 rep1 rep2 0 sg13_hv_nmos w=2u l=0.5u
 xrep3 rep2 rep2 0 0 sg13_hv_nmos w=2u l=0.5u
 cweak vweak 0 1p
 
-* Hold reset for 2 us, then one low-gain frame and high-gain frames
+* Release reset at 0.2 us, so that the first frame starts at 2.5 us, then one low-gain frame and
+* high-gain frames
 * gain_low moves in mid-frame at 20 us and 101 us, so neither frame may follow it
-vrstn rst_n 0 pwl(0 0 2u 0 2.005u {vddd})
+vrstn rst_n 0 pwl(0 0 0.2u 0 0.205u {vddd})
 vgainlow gain_low 0 pwl(0 {vddd} 20u {vddd} 20.005u 0 101u 0 101.005u {vddd})
 
 xseq vddd 0 rst_n gain_low rst gain sr ss valid sequencer_bench
@@ -62,7 +63,7 @@ let half = v(vddd)[0] / 2
 let half_hv = v(vdd_ls)[0] / 2
 let half_weak = v(vweak)[0] / 2
 
-* Check the reset state while rst_n is low
+* Check the reset state before the first frame
 meas tran reset_rst_min min v(rst) from=0 to=2u
 meas tran reset_gain_min min v(gain) from=0 to=2u
 meas tran reset_sr_min min v(sr) from=0 to=2u

@@ -63,8 +63,8 @@ module tb_frame;
             frames = value;
     end
 
-    // Release reset at 2 us, so the first frame starts on the 2.5 us edge
-    initial #2005 rst_n = 1'b1;
+    // Release reset at 0.2 us, so the first frame starts on the 2.5 us edge after the synchroniser
+    initial #205 rst_n = 1'b1;
 
     // Print each CDS output 2 us into its read, where the transistor benches take it
     initial begin
