@@ -48,7 +48,7 @@ module channel_model (
             number = number + 1;
             name = "";
             count = $sscanf(line, "%s %s %s", name, text, rest);
-            if (count <= 0 || name == "")
+            if (count <= 0 || name == "" || name.substr(0, 0) == "#")
                 continue;
             if (count != 2)
                 fail($sformatf("%s line %0d is not a name and a value", params_path, number));

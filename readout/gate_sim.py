@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from readout import ReadoutError
-from readout.sequencer_bench import ROOT, read_count, run
+from readout.sequencer_bench import MODEL_PARAMS, ROOT, read_count, run
 
 RESET_PORT = "rst_n"
 RESET_PIN = "RESET_B"
@@ -113,7 +113,7 @@ def simulate(netlist, cells_dir, work, label, net=None):
 
     program = folder / "tb_sequencer.vvp"
     run(["iverilog", "-g2012", "-o", program, *options, *sources], folder / "compile.log")
-    text = run(["vvp", "-n", program, *plusargs], folder / "tb_sequencer.log")
+    text = run(["vvp", "-n", program, *plusargs, f"+model_params={MODEL_PARAMS}"], folder / "tb_sequencer.log")
     for line in text.splitlines():
         if line.startswith("FAIL ") or "frames read" in line or "more than without" in line:
             print(f"  {line}")

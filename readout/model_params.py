@@ -336,7 +336,7 @@ def read_parameters(path):
     params = {}
     for number, line in enumerate(lines, start=1):
         fields = line.split()
-        if not fields:
+        if not fields or fields[0].startswith("#"):
             continue
         if len(fields) != 2 or fields[0] not in PARAMETER_NAMES:
             raise ModelParamError(f"{path} line {number}: not a parameter and a value: {line.strip()!r}")

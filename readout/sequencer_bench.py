@@ -11,6 +11,9 @@ from readout import ReadoutError
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# Typical model parameters for the logic benches, made by make model-params
+MODEL_PARAMS = ROOT / "model" / "params_tt.txt"
+
 # name, top file, files beside the sequencer, figure, the line that the bench prints for each count
 BENCHES = (
     ("tb_sequencer", "rtl/tb_sequencer.sv", ("model/channel.sv",), "failures", "FAIL"),
@@ -62,7 +65,9 @@ def run_bench(work, name, top, files, figure, marker, model=None, sequencer=None
 
     program = work / f"{name}.vvp"
     run(["iverilog", "-g2012", "-o", program, *sources], work / f"{name}.compile.log")
-    text = run(["vvp", "-n", program], work / f"{name}.log")
+    if not MODEL_PARAMS.is_file():
+        raise ReadoutError(f"{MODEL_PARAMS} is missing")
+    text = run(["vvp", "-n", program, f"+model_params={MODEL_PARAMS}"], work / f"{name}.log")
 
     figure_line = re.compile(rf"\s*{re.escape(figure)}\s*=")
     for line in text.splitlines():
