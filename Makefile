@@ -113,22 +113,31 @@ design-checks: all
 	  signoff sim benches/design.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
-# Block benches at every crossing corner, one run each, kept under build/crossings
-# The OTA and the T-network are simulated as extracted from their layouts.
-crossings: rtl layout
-	@corners=$$(sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p;}' benches/crossings.toml); \
+# Benches at every crossing corner, one signoff sim each, kept under build/crossings
+# The OTA and the T-network are simulated as extracted from their layouts. A bench that fails
+# does not stop the others, and the summary then fails on its missing runs.
+CROSSING_JOBS ?= 3
+MISMATCH_BENCHES := gain
+MISMATCH_SAMPLES := 20
+
+crossings: venv rtl layout
+	@start=$$(date +%s); failed=; \
+	corners=$$(sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p;}' benches/crossings.toml | paste -sd, -); \
 	benches=$$(sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p;}' benches/crossings.toml); \
-	mkdir -p build/crossings; \
-	for corner in $$corners; do \
-	  for bench in $$benches; do \
-	    echo "== $$bench at $$corner"; \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 \
-	      --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.txt 2>&1; \
-	    status=$$?; \
-	    cat build/crossings/$$bench.$$corner.txt; \
-	    [ $$status -eq 0 ] || { echo "== $$bench failed at $$corner"; exit 1; }; \
-	  done; \
-	done
+	rm -rf build/crossings; mkdir -p build/crossings; \
+	for bench in $$benches; do \
+	  samples=; \
+	  case " $(MISMATCH_BENCHES) " in *" $$bench "*) samples="--samples $(MISMATCH_SAMPLES)";; esac; \
+	  echo "== $$bench at $$corners $$samples"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corners $$samples -j $(CROSSING_JOBS) \
+	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 \
+	    || { failed="$$failed $$bench"; echo "== $$bench failed"; }; \
+	  cat build/crossings/$$bench.txt; \
+	done; \
+	$(PYTHON) -m readout.crossings build/crossings --corners $$corners \
+	  --csv build/crossings/summary.csv --rst build/crossings/summary.rst || failed="$$failed summary"; \
+	echo "== make crossings took $$(( $$(date +%s) - start )) s"; \
+	[ -z "$$failed" ] || { echo "== failed:$$failed"; exit 1; }
 
 # Datasheet noise budget at tt and ss_hot, then its plots
 # The model's transfer and n_int records come from build/model; plots fails while they are missing.

@@ -62,6 +62,10 @@ wrdata noise.txt onoise_spectrum inoise_spectrum
 * the search failed after reset unless its settings were given again
 alterparam sr_open=1
 reset
+* reset reloads the kit's 55 mOhm, so alter every unit again and read it back
+source mim_alter.cmd
+shell PYTHONPATH=$ROOT python3 -m readout.mim_series check mim_listing.txt mim_altered.txt mim_checked.cmd
+source mim_checked.cmd
 option gmin=1e-15 itl1=1000
 op
 let open_out_v = v(xch.out)
@@ -76,6 +80,10 @@ wrdata noise_sr_open.txt onoise_spectrum inoise_spectrum
 alterparam noise_op=0
 alterparam sr_open=0
 reset
+* reset reloads the kit's 55 mOhm, so alter every unit again and read it back
+source mim_alter.cmd
+shell PYTHONPATH=$ROOT python3 -m readout.mim_series check mim_listing.txt mim_altered.txt mim_checked.cmd
+source mim_checked.cmd
 option gmin=1e-12
 save v(outs) v(outr) v(valid) v(rst) v(gain) v(ss) v(sr) v(xch.out) v(xch.hr) v(xch.hs)
 tran 20n 64u 0 50n

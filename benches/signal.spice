@@ -49,6 +49,10 @@ wrdata noise.txt onoise_spectrum inoise_spectrum
 * transient frame
 alterparam noise_op=0
 reset
+* reset reloads the kit's 55 mOhm, so alter every unit again and read it back
+source mim_alter.cmd
+shell PYTHONPATH=$ROOT python3 -m readout.mim_series check mim_listing.txt mim_altered.txt mim_checked.cmd
+source mim_checked.cmd
 option gmin=1e-12
 save v(outs) v(outr) v(valid) v(ss) v(sr) v(xch.hr)
 tran 20n 64u 0 50n

@@ -44,6 +44,10 @@ print cds_mv ts_us
 * rerun it with sr closed to the end
 alterparam sr_closed=1
 reset
+* reset reloads the kit's 55 mOhm, so alter every unit again and read it back
+source mim_alter.cmd
+shell PYTHONPATH=$ROOT python3 -m readout.mim_series check mim_listing.txt mim_altered.txt mim_checked.cmd
+source mim_checked.cmd
 tran 20n 64u 0 50n
 meas tran t_ss_closed when v(ss)=0.5 fall=1
 meas tran out_before_closed find v(xch.out) at=$&tran1.t_before
