@@ -139,6 +139,18 @@ crossings: venv rtl layout
 	echo "== make crossings took $$(( $$(date +%s) - start )) s"; \
 	[ -z "$$failed" ] || { echo "== failed:$$failed"; exit 1; }
 
+# Dark and 20 pA frames at tt and 27 C, rerun with gear and trap and with the MIM series
+# resistors at 10 Ohm, at 1 kOhm and left out, outside CI
+.PHONY: convergence
+
+convergence: all
+	@start=$$(date +%s); \
+	signoff sim signoff/readout.toml dark signal --corner tt --at temp=27 -j 2 --out build/convergence/decks \
+	  && $(PYTHON) -m readout.convergence build/convergence/decks --corner tt_temp_27 --out build/convergence -j 2; \
+	status=$$?; \
+	echo "== make convergence took $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
 # Datasheet noise budget at tt and ss_hot, then its plots
 # The model's transfer and n_int records come from build/model; plots fails while they are missing.
 .PHONY: noise-budget plots
