@@ -146,7 +146,7 @@ crossings: venv rtl layout
 convergence: all
 	@start=$$(date +%s); \
 	signoff sim signoff/readout.toml dark signal --corner tt --at temp=27 -j 2 --out build/convergence/decks \
-	  && $(PYTHON) -m readout.convergence build/convergence/decks --corner tt_temp_27 --out build/convergence -j 2; \
+	  && $(PYTHON) -m readout.convergence build/convergence/decks --out build/convergence -j 2; \
 	status=$$?; \
 	echo "== make convergence took $$(( $$(date +%s) - start )) s"; \
 	exit $$status

@@ -5,8 +5,9 @@ Sign-off judges the channel at four corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -
 passives), ss_hot (3.0 V, 70 C, wcs) and ff_cold (3.6 V, -20 C, bcs). The specification's
 ranges (3.0 to 3.6 V, -20 to 70 C) also allow corners that cross these, where slow transistors
 meet fast passives, fast transistors run hot at low supply, or the logic supply is low while the
-analog supply is high. Each block's shortest testbench is run once at thirteen such crossings,
-outside CI, to show that no block stops working between the locked corners.
+analog supply is high. Each block's shortest testbench and the channel testbenches of the
+specification rows are run once at thirteen such crossings, outside CI, to show that no block
+stops working and no row is missed between the locked corners.
 
 Corners
 -------
@@ -136,10 +137,19 @@ Run every testbench at every crossing with::
     make crossings
 
 The target builds the layouts, then runs ``signoff sim benches/crossings.toml BENCH --corner
-NAME`` for each testbench and corner, one at a time on one core, and stops at the first run that
-fails. The OTA and the T-network are simulated as extracted from their layouts, and the other
-blocks as schematics. Each run keeps its deck, log and printed figures in
-``build/crossings/BENCH.NAME``.
+NAMES -j 3`` once for each testbench, with every crossing in NAMES, so at most three runs share
+the machine. The gain testbench is run with ``--samples 20``, the fixed seeds of the rows
+gain_sigma and dark_mismatch. A testbench that fails does not stop the others, but the target
+then fails. Each run keeps its deck and log in ``build/crossings/BENCH/spec/BENCH/NAME`` (a
+mismatch sample in ``NAME_sample_N``), and the printed figures of a testbench are in
+``build/crossings/BENCH.txt``. The OTA and the T-network are simulated as extracted from their
+layouts, and the other blocks as schematics.
+
+At the end ``python3 -m readout.crossings`` gathers the figures of the specification rows into
+``build/crossings/summary.csv`` and fails on any missing run, missing sample or garbled figure.
+It prints the two tables of the section below as reStructuredText and writes them to
+``build/crossings/summary.rst``, so you can refresh this page from a new run without retyping.
+It also prints the worst crossing of each figure against its row's limit.
 
 .. list-table::
    :header-rows: 1
@@ -170,6 +180,18 @@ blocks as schematics. Each run keeps its deck, log and printed figures in
    * - sequencer_check
      - sequencer and level shifters
      - phase lengths in cycles, worst shifter delay, supply of the sr shifter, static current
+   * - signal
+     - whole channel, 20 pA, high gain
+     - read noise and SNR (estimates from .noise), CDS output (cds_mv)
+   * - linearity
+     - whole channel, low gain
+     - INL over 20 to 300 pA (inl_pct)
+   * - dark
+     - whole channel, no photocurrent
+     - dark CDS output (cds_mv)
+   * - gain
+     - whole channel, 20 mismatch samples
+     - gain sigma over mean (gain_mv_per_pa), largest dark output of the samples (dark_mv)
 
 The bias mirror has no testbench of its own. It feeds the OTA, the followers and the sr cap in
 the stability and frame testbenches.
@@ -178,12 +200,243 @@ Results
 -------
 
 Every figure below comes from one run of ``make crossings`` with the OTA and the T-network
-extracted (Cf 10, C2 10 and C1 101 units of 1.15 um). All 91 runs finished without an ngspice
-error. In that run the operating point of check_cds fell back to a transient one at every
-crossing, because one of its open hold nodes had no DC path. The deck now holds that node at
-1 V, which moved its sampling steps at tt by at most 0.07 mV, its held overload levels by at
-most 0.3 mV, and its resistances, which come from DC sweeps, not at all (``signoff sim
-benches/design.toml check_cds --corner tt`` before and after).
+extracted (Cf 10, C2 10 and C1 101 units of 1.15 um) and the other blocks as schematics. Every
+deck raised the MIM series resistors to 10 Ohm, also after each reset of the signal testbench.
+All 390 runs (260 of them mismatch samples) finished without an ngspice error, and the run took
+1,432 s (24 minutes) on three cores.
+
+Specification rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read noise (mV rms)
+     - SNR
+     - CDS output (mV)
+     - INL (% FS)
+     - Phase margin (deg)
+   * - ss_bcs_cold
+     - 5.33
+     - 33.3
+     - 213.7
+     - 0.0069
+     - 67.5
+   * - ss_bcs_hot
+     - 6.23
+     - 30.6
+     - 217.7
+     - 0.0070
+     - 68.4
+   * - ff_hot_low
+     - 6.10
+     - 31.3
+     - 219.1
+     - 0.0069
+     - 69.0
+   * - ff_hot_high
+     - 6.10
+     - 31.2
+     - 219.0
+     - 0.0084
+     - 69.7
+   * - sf_cold_high
+     - 4.81
+     - 34.0
+     - 198.4
+     - 0.0057
+     - 68.8
+   * - sf_hot_low
+     - 5.61
+     - 31.1
+     - 200.5
+     - 0.0068
+     - 69.0
+   * - fs_cold_high
+     - 4.85
+     - 34.0
+     - 199.2
+     - 0.0069
+     - 69.4
+   * - fs_hot_low
+     - 5.65
+     - 31.1
+     - 201.2
+     - 0.0069
+     - 69.7
+   * - tt_wcs
+     - 4.86
+     - 32.4
+     - 184.6
+     - 0.0046
+     - 70.1
+   * - tt_bcs
+     - 5.76
+     - 32.2
+     - 217.1
+     - 0.0057
+     - 68.8
+   * - ss_cold_high
+     - 4.51
+     - 33.7
+     - 183.1
+     - 0.0060
+     - 69.5
+   * - ss_cold_shifter
+     - 4.51
+     - 33.5
+     - 181.7
+     - 0.0086
+     - 69.5
+   * - sf_cold_shifter
+     - 4.81
+     - 33.9
+     - 197.6
+     - 0.0133
+     - 68.8
+   * - Limit
+     - at most 5
+     - at least 15
+     - at least 120
+     - at most 1
+     - at least 60
+
+The read noise, SNR, CDS output and INL come from the signal and linearity testbenches. The read
+noise and the SNR are estimates from .noise, as at the locked corners. The read noise meets its
+5 mV stretch target at six of the thirteen crossings, all of them at -20 C or with wcs passives.
+It rises with the bcs passives (5.76 mV at tt_bcs against 4.86 mV at tt_wcs) and with
+temperature, and is worst at ss_bcs_hot (6.23 mV) and at ff at 70 C (6.10 mV at ff_hot_high).
+The SNR stays at 30.6 or more, and every other row of this table is met with margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dark (mV)
+     - Gain sigma (%)
+     - Worst dark, mismatch (mV)
+     - Low-gain frame (mV)
+     - Overload (mV)
+     - High-gain frame (mV)
+     - Power (uW)
+   * - ss_bcs_cold
+     - 11.35
+     - 0.288
+     - 16.43
+     - 171.1
+     - 322.8
+     - 214.0
+     - 64.7
+   * - ss_bcs_hot
+     - 4.89
+     - 0.286
+     - 10.24
+     - 176.0
+     - 489.6
+     - 217.9
+     - 64.5
+   * - ff_hot_low
+     - 0.52
+     - 0.290
+     - 6.15
+     - 179.3
+     - 822.9
+     - 219.1
+     - 65.0
+   * - ff_hot_high
+     - 0.08
+     - 0.291
+     - 5.69
+     - 179.6
+     - 1370.8
+     - 219.1
+     - 78.7
+   * - sf_cold_high
+     - 4.61
+     - 0.294
+     - 9.97
+     - 161.8
+     - 957.5
+     - 198.5
+     - 78.8
+   * - sf_hot_low
+     - 2.78
+     - 0.287
+     - 8.26
+     - 162.9
+     - 588.5
+     - 200.6
+     - 64.8
+   * - fs_cold_high
+     - 2.92
+     - 0.295
+     - 8.33
+     - 163.1
+     - 1110.5
+     - 199.3
+     - 78.7
+   * - fs_hot_low
+     - 1.12
+     - 0.291
+     - 6.68
+     - 164.2
+     - 719.5
+     - 201.3
+     - 64.7
+   * - tt_wcs
+     - 2.84
+     - 0.294
+     - 8.32
+     - 150.8
+     - 847.0
+     - 184.7
+     - 71.7
+   * - tt_bcs
+     - 3.70
+     - 0.293
+     - 9.14
+     - 177.5
+     - 841.4
+     - 217.2
+     - 71.7
+   * - ss_cold_high
+     - 5.21
+     - 0.293
+     - 10.52
+     - 148.7
+     - 869.8
+     - 183.2
+     - 78.4
+   * - ss_cold_shifter
+     - 8.09
+     - 0.287
+     - 13.13
+     - 146.3
+     - 869.8
+     - 182.0
+     - 78.4
+   * - sf_cold_shifter
+     - 6.90
+     - 0.291
+     - 11.94
+     - 160.0
+     - 957.6
+     - 197.8
+     - 78.8
+   * - Limit
+     - at most 30
+     - at most 2
+     - at most 30
+     -
+     - at least 250
+     - 120 to 300
+     - at most 75
+
+The dark and gain testbenches run at each crossing's own temperature, unlike the locked rows,
+which move every corner to 70 C. The dark output is therefore largest where it is cold, at
+ss_bcs_cold (11.35 mV, and 16.43 mV for the worst of the 20 mismatch samples), against 0.08 mV
+at ff_hot_high. Both stay under the 30 mV limit. The gain sigma is 0.29 to 0.30% everywhere.
+The power limit applies at the typical corner alone, so the 78.8 uW at 3.6 V judges nothing.
 
 Channel and OTA loop:
 
@@ -200,94 +453,94 @@ Channel and OTA loop:
      - hr, overload (V)
    * - ss_bcs_cold
      - 67.5
-     - 216.8
+     - 214.0
      - 322.8
      - 64.7
-     - 1.360
+     - 1.354
      - 1.818
    * - ss_bcs_hot
      - 68.4
-     - 220.9
+     - 217.9
      - 489.6
      - 64.5
-     - 1.347
+     - 1.341
      - 1.735
    * - ff_hot_low
      - 69.0
-     - 222.1
+     - 219.1
      - 822.9
      - 65.0
-     - 1.350
+     - 1.344
      - 1.529
    * - ff_hot_high
      - 69.7
-     - 222.0
+     - 219.1
      - 1371
      - 78.7
-     - 1.345
+     - 1.340
      - 1.534
    * - sf_cold_high
+     - 68.8
+     - 198.5
+     - 957.5
+     - 78.8
+     - 1.315
+     - 1.767
+   * - sf_hot_low
+     - 69.0
+     - 200.6
+     - 588.5
+     - 64.8
+     - 1.307
+     - 1.680
+   * - fs_cold_high
+     - 69.4
+     - 199.3
+     - 1110
+     - 78.7
+     - 1.315
+     - 1.662
+   * - fs_hot_low
+     - 69.7
+     - 201.3
+     - 719.5
+     - 64.7
+     - 1.306
+     - 1.576
+   * - tt_wcs
+     - 70.1
+     - 184.7
+     - 847.0
+     - 71.7
+     - 1.279
+     - 1.671
+   * - tt_bcs
+     - 68.8
+     - 217.2
+     - 841.4
+     - 71.7
+     - 1.346
+     - 1.682
+   * - ss_cold_high
+     - 69.5
+     - 183.2
+     - 869.8
+     - 78.4
+     - 1.283
+     - 1.812
+   * - ss_cold_shifter
+     - 69.5
+     - 182.0
+     - 869.8
+     - 78.4
+     - 1.278
+     - 1.812
+   * - sf_cold_shifter
      - 68.8
      - 197.8
      - 957.6
      - 78.8
-     - 1.313
-     - 1.767
-   * - sf_hot_low
-     - 69.0
-     - 202.5
-     - 588.5
-     - 64.8
      - 1.311
-     - 1.680
-   * - fs_cold_high
-     - 69.4
-     - 198.7
-     - 1111
-     - 78.7
-     - 1.313
-     - 1.662
-   * - fs_hot_low
-     - 69.7
-     - 203.2
-     - 719.5
-     - 64.7
-     - 1.310
-     - 1.576
-   * - tt_wcs
-     - 70.1
-     - 184.5
-     - 847.0
-     - 71.7
-     - 1.278
-     - 1.671
-   * - tt_bcs
-     - 68.8
-     - 216.1
-     - 841.4
-     - 71.7
-     - 1.344
-     - 1.682
-   * - ss_cold_high
-     - 69.5
-     - 185.0
-     - 869.8
-     - 78.4
-     - 1.286
-     - 1.812
-   * - ss_cold_shifter
-     - 69.5
-     - 183.8
-     - 869.8
-     - 78.4
-     - 1.281
-     - 1.812
-   * - sf_cold_shifter
-     - 68.8
-     - 197.1
-     - 957.6
-     - 78.8
-     - 1.309
      - 1.767
    * - Limit
      - at least 60
@@ -334,7 +587,7 @@ Blocks:
    * - ss_bcs_hot
      - 0.9988
      - 0.73
-     - 40.7
+     - 40.6
      - 13.28
      - 2996
      - 1.802
@@ -344,7 +597,7 @@ Blocks:
      - 0.9989
      - 0.83
      - 6.30
-     - 9.02
+     - 8.98
      - 2508
      - 1.802
      - 3.96
@@ -389,7 +642,7 @@ Blocks:
      - 0.9988
      - 0.75
      - 8.74
-     - 9.85
+     - 9.80
      - 2623
      - 1.966
      - 4.21
@@ -461,14 +714,12 @@ at 70 C). At both shifter cases every shifter flips, and the worst delay is 2.62
 ss_cold_shifter. The reset switch reaches 3.0 kOhm at ss_bcs_hot. The follower's headroom is
 smallest where the supply is lowest and the PMOS threshold is highest (0.62 V at ss_bcs_cold).
 
-No block failed or missed a row at any crossing, so no case is added as a row and no block was
-changed. An earlier run of the same crossings on the schematics, before the cores were drawn,
-gave the same verdict.
+No block failed at any crossing, and no row is missed apart from the read-noise stretch target,
+so no case is added as a row and no block was changed. An earlier run of the block testbenches
+on the schematics, before the cores were drawn, gave the same verdict.
 
 What was not run
 ----------------
 
-- The signal (SNR, noise), linearity, dark and gain testbenches, and so the snr, cds_high_gain,
-  inl_low_gain, dark, gain_sigma and dark_mismatch rows, were not run at the crossings.
-- No mismatch samples were run at the crossings.
-- Each crossing was run once, with no sweep of vdd or temperature between its ends.
+Each crossing was run once, with no sweep of vdd or temperature between its ends. Mismatch
+samples were run on the gain testbench alone.

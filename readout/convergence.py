@@ -240,6 +240,18 @@ def spreads(results):
     return spread
 
 
+def run_folder(bench_folder, corner=None):
+    """The bench's run folder of that corner, or its only one."""
+    if corner:
+        folders = [bench_folder / corner]
+    else:
+        folders = sorted(path for path in bench_folder.glob("*") if path.is_dir())
+    if len(folders) != 1 or not (folders[0] / "run.sp").is_file():
+        raise ConvergenceError(f"{bench_folder}: expected one run folder with a run.sp, found "
+                               f"{[path.name for path in folders]}")
+    return folders[0]
+
+
 def main(argv=None):
     if argv is None:
         argv = sys.argv[1:]
@@ -253,7 +265,7 @@ def main(argv=None):
                                      description="Rerun signoff's decks with other integration methods "
                                                  "and MIM series resistors, and compare their figures.")
     parser.add_argument("runs", type=Path, help="signoff sim --out folder that holds spec/ and spice/")
-    parser.add_argument("--corner", default="tt_temp_27", help="run folder name of each bench")
+    parser.add_argument("--corner", help="run folder name of each bench; by default its only one")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("-j", "--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
@@ -262,7 +274,7 @@ def main(argv=None):
     variants = {}
     try:
         for bench in BENCHES:
-            source = arguments.runs / "spec" / bench / arguments.corner
+            source = run_folder(arguments.runs / "spec" / bench, arguments.corner)
             for method in METHODS:
                 for series in SERIES:
                     folder = arguments.out / f"{bench}.{method}.{series}"
@@ -304,6 +316,13 @@ def main(argv=None):
     print(f"{'bench':<8}{'method':<8}{'series':<8}{'value':>12}{'seconds':>10}")
     for (bench, method, series), (value, seconds) in results.items():
         print(f"{bench:<8}{method:<8}{series:<8}{value:>12.4f}{seconds:>10.1f}")
+
+    # Separate the method from the series resistor
+    for bench in BENCHES:
+        for series in SERIES:
+            values = [results[(bench, method, series)][0] for method in METHODS]
+            print(f"{bench} {series}: {' - '.join(METHODS)} = {values[0] - values[1]:+.4g}")
+
     verdict = 0
     for bench, limit, unit in (("dark", DARK_SPREAD_MV, "mV"), ("signal", SIGNAL_SPREAD_PCT, "%")):
         agreed = spread[bench] <= limit

@@ -32,18 +32,19 @@ class Figure:
     row: str = ""
     statistic: str = ""
     scale: float = 1.0
+    style: str = ".1f"
 
 
 FIGURES = (
-    Figure("read_noise_mv", "Read noise (mV rms)", "signal", "post.log", "read_noise_mv", "read_noise"),
+    Figure("read_noise_mv", "Read noise (mV rms)", "signal", "post.log", "read_noise_mv", "read_noise", style=".2f"),
     Figure("snr", "SNR", "signal", "post.log", "snr", "snr"),
     Figure("cds_mv", "CDS output (mV)", "signal", "run.log", "cds_mv", "cds_high_gain"),
-    Figure("dark_mv", "Dark (mV)", "dark", "run.log", "cds_mv", "dark"),
+    Figure("dark_mv", "Dark (mV)", "dark", "run.log", "cds_mv", "dark", style=".2f"),
     Figure("gain_sigma_pct", "Gain sigma (%)", "gain", "run.log", "gain_mv_per_pa", "gain_sigma",
-           "sigma/mean", 100.0),
+           "sigma/mean", 100.0, ".3f"),
     Figure("dark_mismatch_mv", "Worst dark, mismatch (mV)", "gain", "run.log", "dark_mv", "dark_mismatch",
-           "largest magnitude"),
-    Figure("inl_pct", "INL (% FS)", "linearity", "post.log", "inl_pct", "inl_low_gain"),
+           "largest magnitude", style=".2f"),
+    Figure("inl_pct", "INL (% FS)", "linearity", "post.log", "inl_pct", "inl_low_gain", style=".4f"),
     Figure("pm_deg", "Phase margin (deg)", "stability", "run.log", "pm_deg", "phase_margin"),
     Figure("low_gain_mv", "Low-gain frame (mV)", "frame", "run.log", "low_gain_mv"),
     Figure("overload_mv", "Overload (mV)", "frame", "run.log", "overload_mv", "overload"),
@@ -181,7 +182,7 @@ def rst_table(table, corners, rows, figures=FIGURES):
     lines += [f"     - {figure.heading}" for figure in figures]
     for corner in corners:
         lines.append(f"   * - {corner}")
-        lines += [f"     - {_format(table[figure.name][corner])}" for figure in figures]
+        lines += [f"     - {table[figure.name][corner]:{figure.style}}" for figure in figures]
     lines.append("   * - Limit")
     for figure in figures:
         text = limit_text(*figure_limits(figure, rows))
@@ -195,10 +196,11 @@ def worst_lines(table, rows):
         values = table[figure.name]
         corner = worst(values, *figure_limits(figure, rows))
         if corner is None:
-            lines.append(f"{figure.name}: {_format(min(values.values()))} to {_format(max(values.values()))}, no limit")
+            lines.append(f"{figure.name}: {min(values.values()):{figure.style}} to "
+                         f"{max(values.values()):{figure.style}}, no limit")
         else:
             limit = limit_text(*figure_limits(figure, rows))
-            lines.append(f"{figure.name}: worst {_format(values[corner])} at {corner} ({limit})")
+            lines.append(f"{figure.name}: worst {values[corner]:{figure.style}} at {corner} ({limit})")
     return lines
 
 

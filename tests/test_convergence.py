@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from readout.convergence import (ConvergenceError, bare_deck, bare_netlist, check_bare, check_log,
-                                 make_variant, run_variant, set_method, set_ohms, spreads)
+                                 make_variant, run_folder, run_variant, set_method, set_ohms, spreads)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "convergence" / "run"
@@ -16,7 +16,7 @@ MIM_CASES = ROOT / "tests" / "cases" / "mim_series"
 
 
 @pytest.fixture
-def run_folder(tmp_path):
+def case_folder(tmp_path):
     """The case's run folder with the project root and the PDK written out, as signoff writes them."""
     folder = tmp_path / "source"
     folder.mkdir()
@@ -133,22 +133,22 @@ def test_spreads_in_both_orders():
 
 
 # In ngspice
-def variant(run_folder, method, series):
-    target = run_folder.parent / f"case.{method}.{series}"
-    count = make_variant(run_folder, target, method, series)
+def variant(case_folder, method, series):
+    target = case_folder.parent / f"case.{method}.{series}"
+    count = make_variant(case_folder, target, method, series)
     print(f"running {target.name}")
     return target, count
 
 
 @pytest.mark.parametrize("method", ["gear", "trap"])
 @pytest.mark.parametrize("series", ["10", "1k", "bare"])
-def test_every_variant_runs_in_ngspice(run_folder, method, series):
+def test_every_variant_runs_in_ngspice(case_folder, method, series):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
-    target, count = variant(run_folder, method, series)
+    target, count = variant(case_folder, method, series)
     assert count == 2
     assert f"method={method}" in (target / "run.sp").read_text()
-    value, _seconds = run_variant(target, run_folder.parent / "spice", "mid_v", series, count)
+    value, _seconds = run_variant(target, case_folder.parent / "spice", "mid_v", series, count)
     assert value == pytest.approx(0.4978628, rel=2e-3)
     log = (target / "run.log").read_text()
     if series == "bare":
@@ -158,15 +158,27 @@ def test_every_variant_runs_in_ngspice(run_folder, method, series):
         assert log.count(f"mim series: 2 cap_cmim units at {ohms} Ohm") == 2
 
 
-def test_a_unit_the_bare_rewrite_missed_fails_in_ngspice(run_folder):
-    target, count = variant(run_folder, "gear", "bare")
+def test_a_unit_the_bare_rewrite_missed_fails_in_ngspice(case_folder):
+    target, count = variant(case_folder, "gear", "bare")
 
     # Put one kit unit back, as a netlist that the rewrite did not read would
     cells = (target / "cells.spice").read_text()
     (target / "cells.spice").write_text(cells.replace("CXC2 t b cmim_core l=10 w=10 scale=1",
                                                       "XC2 t b cap_cmim w=10u l=10u"))
     with pytest.raises(ConvergenceError, match="ngspice exited with 1"):
-        run_variant(target, run_folder.parent / "spice", "mid_v", "bare", count)
+        run_variant(target, case_folder.parent / "spice", "mid_v", "bare", count)
     log = (target / "run.log").read_text()
     assert "c.xpair.xc2.c1 is still a kit cap_cmim unit" in log
     assert not (target / "mim_bare.cmd").exists()
+
+
+def test_the_run_folder_must_be_single(tmp_path):
+    bench = tmp_path / "dark"
+    with pytest.raises(ConvergenceError, match=r"expected one run folder with a run.sp, found \[\]"):
+        run_folder(bench)
+    for name in ("tt_temp_27", "tt_temp_70"):
+        (bench / name).mkdir(parents=True)
+        (bench / name / "run.sp").write_text("* run\n")
+    with pytest.raises(ConvergenceError, match=r"found \['tt_temp_27', 'tt_temp_70'\]"):
+        run_folder(bench)
+    assert run_folder(bench, "tt_temp_70") == bench / "tt_temp_70"

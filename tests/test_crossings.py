@@ -97,10 +97,10 @@ def test_the_command_writes_both_tables(tmp_path, capsys):
     assert float(rows[1]["read_noise_mv"]) == 6.2
     rst = (tmp_path / "summary.rst").read_text()
     assert rst.count(".. list-table::") == 2
-    assert "   * - hot_b\n     - 6.2\n     - 31\n" in rst
+    assert "   * - hot_b\n     - 6.20\n     - 31.0\n" in rst
     assert "     - at most 5\n" in rst
     out = capsys.readouterr().out
-    assert "read_noise_mv: worst 6.2 at hot_b (at most 5)" in out
+    assert "read_noise_mv: worst 6.20 at hot_b (at most 5)" in out
     assert re.search(r"gain_sigma_pct: worst 9\.091 at cold_a \(at most 2\)", out)
 
 
