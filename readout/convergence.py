@@ -19,6 +19,11 @@ METHODS = ("gear", "trap")
 SERIES = ("10", "1k", "bare")
 SERIES_OHMS = {"10": 10.0, "1k": 1000.0}
 
+# The decks run at 10 Ohm, which must agree with the resistor left out under both methods. 1 kOhm
+# is printed as a record only: with the 100 fF holds and the 0.8 pF load it gives 0.1 to 0.8 ns,
+# near the 2 ns switch edges, so it changes the circuit rather than the numerics.
+JUDGED_SERIES = ("10", "bare")
+
 # figure of each bench, and the spread that the variants must stay within
 BENCHES = {"dark": "cds_mv", "signal": "cds_mv"}
 DARK_SPREAD_MV = 0.05
@@ -228,11 +233,12 @@ def run_variant(folder, spiceinit, figure, series, units_expected):
     return RunLog(text, str(folder / "run.log")).value(figure), seconds
 
 
-def spreads(results):
-    """Spread of each bench over its variants: mV for dark, percent of the mean for signal."""
+def spreads(results, judged=JUDGED_SERIES):
+    """Spread of each bench over the variants of the judged series: mV for dark, percent of the mean for signal."""
     figures = {}
-    for (bench, _method, _series), (value, _seconds) in results.items():
-        figures.setdefault(bench, []).append(value)
+    for (bench, _method, series), (value, _seconds) in results.items():
+        if series in judged:
+            figures.setdefault(bench, []).append(value)
     spread = {}
     for bench, values in figures.items():
         width = max(values) - min(values)
@@ -323,10 +329,14 @@ def main(argv=None):
             values = [results[(bench, method, series)][0] for method in METHODS]
             print(f"{bench} {series}: {' - '.join(METHODS)} = {values[0] - values[1]:+.4g}")
 
+    every = spreads(results, SERIES)
+    for bench, unit in (("dark", "mV"), ("signal", "%")):
+        print(f"{bench} spread with 1 kOhm too, a record only: {every[bench]:.4g} {unit}")
+
     verdict = 0
     for bench, limit, unit in (("dark", DARK_SPREAD_MV, "mV"), ("signal", SIGNAL_SPREAD_PCT, "%")):
         agreed = spread[bench] <= limit
-        print(f"{bench} spread {spread[bench]:.4g} {unit} (at most {limit:g} {unit}): "
+        print(f"{bench} spread over gear and trap, 10 Ohm and left out, {spread[bench]:.4g} {unit} (at most {limit:g} {unit}): "
               f"{'agrees' if agreed else 'DIFFERS'}")
         verdict |= 0 if agreed else 1
     return verdict

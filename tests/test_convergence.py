@@ -132,6 +132,13 @@ def test_spreads_in_both_orders():
     assert spreads(swapped) == pytest.approx(spreads(results))
 
 
+def test_the_1k_variant_is_left_out_of_the_judged_spread():
+    results = {("dark", "gear", "10"): (3.20, 1), ("dark", "trap", "bare"): (3.24, 1),
+               ("dark", "gear", "1k"): (3.05, 1)}
+    assert spreads(results)["dark"] == pytest.approx(0.04)
+    assert spreads(results, ("10", "1k", "bare"))["dark"] == pytest.approx(0.19)
+
+
 # In ngspice
 def variant(case_folder, method, series):
     target = case_folder.parent / f"case.{method}.{series}"
