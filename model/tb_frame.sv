@@ -4,7 +4,7 @@
 module tb_frame;
 
     logic clk = 1'b0;
-    logic rst_n = 1'b0;
+    logic rst_n = 1'b1;
     logic gain_low = 1'b0;
     logic [7:0] n_int = 8'd20;
     logic [7:0] n_settle = 8'd30;
@@ -63,8 +63,12 @@ module tb_frame;
             frames = value;
     end
 
-    // Release reset at 0.2 us, so the first frame starts on the 2.5 us edge after the synchroniser
-    initial #205 rst_n = 1'b1;
+    // Assert reset as an edge, which clears the synchroniser as in co-simulation, then release
+    // it at 0.2 us, so the first frame starts on the 2.5 us edge as in the transistor benches
+    initial begin
+        #1 rst_n = 1'b0;
+        #204 rst_n = 1'b1;
+    end
 
     // Print each CDS output 2 us into its read, where the transistor benches take it
     initial begin
