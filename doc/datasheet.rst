@@ -7,7 +7,7 @@ signoff/tnetwork.toml``) holds the photodiode at vref and integrates its
 current, and a two-capacitor CDS stores the ramp at two instants Ts = 20 us apart. The next stage
 reads outs - outr. Every figure on this page names the run that made it and says whether it comes
 from the schematic, from the extracted OTA and T-network (the other blocks stay schematics), or
-from the channel model.
+from the channel model. The conditions are those of `Operating conditions`_.
 
 Noise budget
 ------------
@@ -21,8 +21,12 @@ solution, gmin is 1e-15, and the run fails unless out lies in the 0.85 to 1.6 V 
 within 1 mV of vref. ngspice keeps one spectrum for each noise generator of each device, and
 ``readout/noise_budget.py`` sorts the devices into the groups below. It assigns the OTA's devices
 by their gate net, so the extracted netlist with its renumbered devices is handled like the
-schematic. The detector's shot noise, 2q(Iph + Idark), passes through the simulated
-transimpedance from pd to outs.
+schematic. The detector's shot noise is taken as a Poisson count of q(Iph + Idark)Ts electrons
+through the conversion gain that the same bench's 20 pA transient measured. The stationary
+figure, 2q(Iph + Idark) through the simulated transimpedance from pd to outs with the CDS weight,
+is given below it. It reads about 20% lower because the loop's lag (tau near 6 us) filters the
+last part of the integration out of the stationary picture, while a charge count over Ts is what
+the sensor sees.
 
 Run it with::
 
@@ -30,148 +34,142 @@ Run it with::
 
 which runs ``signoff sim benches/design.toml noise_budget --corner tt,ss_hot -j 2 --out
 build/noise_budget`` with the OTA and the T-network extracted. ss_hot is the worst corner of the
-SNR row. The schematic column comes from the same command with ``--schematic --out
-build/noise_budget_schematic``. Figures are mV rms at the CDS output.
+SNR row. Figures are mV rms at the CDS output, extracted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 11 11 11 11 11
+   :widths: 40 15 15 15 15
 
    * - Contributor
      - tt, white
      - tt, 1/f
      - tt
      - ss_hot
-     - tt, schematic
    * - OTA input pair
-     - 2.86
-     - 2.00
-     - 3.49
-     - 3.44
-     - 3.64
-   * - OTA folding sinks
-     - 2.08
-     - 2.75
+     - 2.88
+     - 2.01
+     - 3.51
      - 3.45
-     - 3.50
-     - 3.59
+   * - OTA folding sinks
+     - 2.09
+     - 2.76
+     - 3.46
+     - 3.51
    * - OTA PMOS mirror
-     - 1.39
-     - 0.81
-     - 1.61
-     - 1.58
-     - 1.69
+     - 1.40
+     - 0.82
+     - 1.62
+     - 1.59
    * - OTA tail source
      - 0.15
-     - 0.08
+     - 0.077
      - 0.17
      - 0.16
-     - 0.21
    * - OTA NMOS cascodes
-     - 0.04
-     - 0.07
-     - 0.08
-     - 0.07
-     - 0.13
+     - 0.043
+     - 0.067
+     - 0.079
+     - 0.074
    * - OTA PMOS cascodes
      - 0.002
      - 0.002
      - 0.003
      - 0.003
-     - 0.003
    * - Source followers (both)
      - 0.10
-     - 0.01
+     - 0.013
      - 0.10
      - 0.11
-     - 0.10
    * - Sampling switches, in .noise
      - 0.020
      - 0
      - 0.020
      - 0.025
-     - 0.020
    * - Bias
      - 0.60
      - 0.36
      - 0.70
      - 0.68
-     - 1.05
    * - T-network (open switches, MIM series resistance)
      - 0.022
      - 0
      - 0.022
      - 0.050
-     - 0.022
    * - Level shifters
      - 0.005
      - 0
-     - 0.005
      - 0.005
      - 0.005
    * - Bench Rref, 1 kOhm from vref_src to vref
      - 0.73
      - 0
      - 0.73
-     - 0.66
-     - 0.75
+     - 0.67
    * - Bench Rref_out, 100 MOhm on iref
      - 0.020
      - 0
      - 0.020
      - 0.020
-     - 0.026
    * - **Read noise, circuit** (RSS of the above)
      -
      -
-     - **5.27**
-     - **5.25**
-     - **5.55**
+     - **5.29**
+     - **5.26**
    * - Channel alone, without Rref and Rref_out
      -
      -
+     - 5.24
      - 5.22
-     - 5.20
-     - 5.50
-   * - Photocurrent shot noise, 20 pA
+   * - Read noise in electrons, through the measured conversion gain
      -
      -
-     - 3.21
-     - 2.90
-     - 3.39
-   * - Dark current shot noise (1.4 fA at 27 C, 100 fA at 70 C)
+     - 65.6 e
+     - 70.3 e
+   * - Conversion gain (uV/e), from the bench's 20 pA frame
+     -
+     -
+     - 80.5
+     - 74.9
+   * - Photocurrent shot noise, 20 pA, Poisson
+     -
+     -
+     - 4.02
+     - 3.74
+   * - Dark current shot noise, Poisson (1.4 fA at 27 C, 100 fA at 70 C)
      -
      -
      - 0.03
-     - 0.21
-     - 0.03
+     - 0.26
    * - **Total noise**
      -
      -
-     - **6.17**
-     - **6.00**
-     - **6.50**
+     - **6.64**
+     - **6.46**
    * - CDS output of the same bench's 20 pA frame (mV)
      -
      -
-     - 197.8
-     - 187.7
-     - 213.9
+     - 201.1
+     - 187.0
    * - **SNR** (estimate)
      -
      -
-     - **32.1**
-     - **31.3**
-     - **32.9**
+     - **30.3**
+     - **28.9**
+   * - Shot noise of both currents, stationary, through the lagging loop
+     -
+     -
+     - 3.21
+     - 2.91
 
 The pair dummies, the CDS capacitors' series resistance, the supply resistors and the phase
-drive buffers each give less than 0.003 mV. The circuit read noise equals the read_noise row of
-the last sign-off run (5.269 mV at tt, 5.247 mV at ss_hot) and of the schematic run
-(5.547 mV), and the SNR differs from the snr row by under 0.01 because this bench's frame reads
-0.05 mV less than the signal testbench's.
+drive buffers each give less than 0.003 mV. The circuit read noise and the SNR equal the
+read_noise and snr rows of ``signoff run signoff/readout.toml`` (5.286 mV and 30.26 at tt,
+5.263 mV and 28.93 at ss_hot). With every block as its schematic the read noise is 5.57 mV at tt
+(``signoff sim signoff/readout.toml signal --schematic``, in the schematic run of the results
+below).
 
-The OTA sets the read noise. Its white part (input pair, sinks and mirror) is 3.80 mV and its 1/f
-part 3.50 mV at tt. The folding sinks give more 1/f noise than the input pair, so the read noise
+The OTA sets the read noise. Its white part (input pair, sinks and mirror) is 3.82 mV and its 1/f
+part 3.51 mV at tt. The folding sinks give more 1/f noise than the input pair, so the read noise
 misses the 5 mV stretch goal mainly through 1/f noise of the sinks (w 15 um, l 4 um each). The
 bias comes next. A scratch ``.noise`` run at out, not kept, shows the same 0.71 mV at the CTIA
 output, so it enters through the OTA. The reference diode XMP0 on vbp gives 0.59 mV of it, and
@@ -194,9 +192,11 @@ How the read noise scales
 
 The white part goes as ``sqrt(alpha k T / (beta CL))``. It falls by the square root of any rise
 of the feedback factor beta (about 1.3e-3 in high gain) or of the load CL (about 1.05 pF). The
-1/f part is the OTA's input-referred 1/f voltage times the noise gain, so it goes as 1/beta and
-does not depend on CL. With the white part at 3.9 mV and the 1/f part at 3.5 mV (all groups, tt,
-extracted), a larger CL alone can't bring the read noise under 5 mV. The shot noise,
+1/f part is the OTA's input-referred 1/f voltage times the noise gain, but the loop's pole (about
+25 kHz) lies near 1/Ts, so the CDS weight meets the 1/f spectrum through the loop's roll-off, and
+a larger CL lowers the weighted 1/f part as well. Design review R25 reports a scratch run with Cl
+doubled at 3.97 mV at tt. A larger CL also lengthens the settle ramp and the low-gain tau, so it
+must come with the settle count and gain release that fit the window. The Poisson shot noise,
 ``sqrt(q I Ts)/Cfb``, depends on neither beta nor CL.
 
 Approximations
@@ -212,13 +212,13 @@ Approximations
        already off the load, so tau = CL/(beta gm) has fallen by Cr/(beta gm).
      - The same bench with sr open (a noiseless 1 Tohm path holds hr) reads 5.55 mV at tt and
        5.54 mV at ss_hot. Only the signal sample sees that load, so the read noise lies between
-       5.27 and 5.55 mV. Taking each sample as half the variance gives 5.41 mV and an SNR of 31.5
-       at tt (30.6 at ss_hot).
+       5.29 and 5.55 mV. Taking each sample as half the variance gives 5.42 mV and an SNR of 29.8
+       at tt (28.4 at ss_hot).
    * - The switches' noise on Cr and Cs is filtered by the followers before outs, while a held
        sample keeps its full kT/C.
      - The switches give 0.020 mV in .noise. Sampled kT/C on both 100 fF holds is 0.29 mV at tt
        (0.31 mV at 70 C), and with it in place of the .noise figure the read noise rises from
-       5.269 to 5.277 mV.
+       5.286 to 5.294 mV.
    * - The noise at outs stands in for outs - outr. Above the loop bandwidth the weight's mean of
        2 counts the outs path twice in place of the outr path.
      - The follower and switch paths are equal, and together they give 0.1 mV. A scratch
@@ -280,12 +280,85 @@ switch.
      - output
      - Follower output of the signal sample hs. The CDS output is outs - outr.
 
-Timing
-------
+Operating conditions
+--------------------
 
-The sequencer (``rtl/sequencer.sv``) runs from a 1 MHz clock and latches gain_low, n_int and
-n_settle at the start of each frame. After reset every switch is closed. A phase whose count is
-zero is skipped.
+Every figure on this page holds for the conditions below, which are those of every testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Typical
+   * - Analog supply vdd
+     - 3.0 to 3.6 V
+     - 3.3 V
+   * - Logic supply vddd (level shifter inputs and sequencer)
+     - 1.08 to 1.32 V
+     - 1.2 V
+   * - Temperature
+     - -20 to 70 C
+     - 27 C
+   * - Bias current sunk from iref
+     - 1 uA
+     - 1 uA
+   * - Reference vref, through 1 kOhm with 10 pF to ground
+     - 0.9 V
+     - 0.9 V
+   * - Load on outr and on outs (the next stage)
+     - 1 pF each
+     - 1 pF each
+   * - Photodiode capacitance on pd
+     - 1.3 pF
+     - 1.3 pF
+   * - Sequencer clock
+     - 1 MHz
+     - 1 MHz
+
+Sequencer
+---------
+
+The sequencer (``rtl/sequencer.sv``) runs on vddd from a 1 MHz clock and drives the four switch
+inputs of the channel through its level shifters. High closes a switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 1 MHz clock. Every switch edge follows a rising edge.
+   * - rst_n
+     - input
+     - Reset, active low. Asserting it is asynchronous and closes every switch at once, with no
+       clock needed. Its release passes a two-flop synchroniser.
+   * - gain_low
+     - input
+     - Low gain (Cf alone) when high, latched at the start of each frame
+   * - n_int[7:0]
+     - input
+     - Integration count, cycles from the reset sample to the signal sample, latched at the
+       start of each frame
+   * - n_settle[7:0]
+     - input
+     - Settle count, cycles from gain release to the reset sample, latched at the start of each
+       frame
+   * - rst, gain, sr, ss
+     - output
+     - Switch drives to the channel's shifters
+   * - valid
+     - output
+     - High in the read phase, while outs - outr holds the frame's CDS output
+
+After rst_n rises, the sequencer leaves reset on the second rising clock edge and spends one idle
+cycle, so the first frame's reset phase begins on the third rising edge. A release that misses the
+first flop's recovery time adds one cycle. The testbenches release rst_n at 0.2 us, so the first
+frame starts on the 2.5 us edge. Each phase then runs for the cycles below.
 
 .. list-table::
    :header-rows: 1
@@ -334,9 +407,10 @@ zero is skipped.
      - 0
      - 1
 
-Both sample edges come from the same clock, so Ts is exactly n_int cycles. A high-gain frame
-lasts 60 us and a low-gain frame 34 us. Read the CDS output 2 us into the read phase, as every
-testbench here does.
+A count of zero runs as one, so at least one clock cycle always separates the gain and sr edges
+and the sr and ss edges. Both sample edges come from the same clock, so Ts is exactly n_int
+cycles. A high-gain frame lasts 60 us and a low-gain frame 34 us. Read the CDS output 2 us into
+the read phase, as every testbench here does.
 
 .. figure:: frame.png
    :width: 100%
@@ -371,6 +445,13 @@ the area figures of ``signoff run signoff/ota.toml`` and ``signoff run signoff/t
        out, Cf and C2 in rows centred on the array, reset and gain switches with half-size dummies
        at the south edge
 
+The drawn cores take 1,720.6 um2 (OTA) and 1,491.8 um2 (T-network) by the area figures of
+those runs, 3,212 um2 together. The CDS, the followers, the bias and the level shifters are not
+drawn yet. Their MIM plates alone (Cl 531 um2, Cr and Cs 66 um2 each, the vclamp capacitor
+100 um2) add 763 um2, so one column takes at least about 4,000 um2 before its other devices and
+wiring. The sequencer's core is 80 x 80 um (4,124 um2 of cells), and one sequencer can drive the
+switches of many columns.
+
 .. figure:: ota_layout.png
    :width: 60%
 
@@ -379,24 +460,87 @@ the area figures of ``signoff run signoff/ota.toml`` and ``signoff run signoff/t
 .. figure:: tnetwork_layout.png
    :width: 60%
 
-   T-network layout, rendered from ``build/layout/tnetwork.gds`` by ``make pictures``.
+   T-network layout, rendered from ``build/layout/tnetwork.gds`` by ``make pictures``. Each MIM
+   unit is coloured by its role from the layout script's own unit map: Cf red, C2 blue, C1 green
+   and the vss dummies grey.
+
+Accurate transients
+-------------------
+
+The kit's cap_cmim writes every MIM unit as 55 mOhm in series with its capacitor, a time
+constant near 1e-16 s, and on the T-network's floating t node the transient then followed
+ngspice's integration method. Every testbench that holds MIM units therefore includes
+``benches/mim_series.spice``, which lists the expanded circuit, alters each unit's series
+resistor to 10 Ohm before the first analysis and again after every ``reset``, and reads every
+one back. The run fails if a unit is missed. The capacitances stay as the kit gives them, and
+10 Ohm with a 2.17 fF unit is 2e-14 s, still far beyond any time constant of the channel.
+
+``make convergence`` (outside CI) reruns the dark frame and the 20 pA signal frame at tt and
+27 C, OTA and T-network extracted, with gear and with trap, at 10 Ohm and with the series
+resistor left out (each unit written as its bare cmim_core capacitor). They agree within
+0.011 mV in the dark and 0.011% at 20 pA, against bounds of 0.05 mV and 0.1%. Figures in mV from
+its last run (40 s):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Frame
+     - gear, 10 Ohm
+     - trap, 10 Ohm
+     - gear, left out
+     - trap, left out
+   * - Dark, magnitude
+     - 0.571
+     - 0.576
+     - 0.574
+     - 0.582
+   * - 20 pA
+     - 201.062
+     - 201.076
+     - 201.064
+     - 201.083
+
+The same runs at 1 kOhm read 0.42 mV dark and 201.16 mV at 20 pA. They are printed as a record
+and not judged, because 1 kOhm with the 100 fF holds and the 0.8 pF load gives 0.1 to 0.8 ns,
+near the 2 ns switch edges, and changes how the switch charge splits. Raising the resistors to
+10 Ohm moved the signal testbench at tt from 197.87 to 199.56 mV (+0.85%) and the dark output at
+70 C from +0.60 to -1.27 mV before the sample switches were resized (``signoff sim
+signoff/readout.toml signal`` and ``dark --corner tt``, extracted).
 
 Results
 -------
 
 The extracted figures come from the last sign-off run, ``signoff run signoff/readout.toml``
 (build/signoff/readout/spec/values.csv), and the schematic figures from ``signoff sim
-signoff/readout.toml frame signal linearity dark gain stability --schematic``. Both are the runs
-of the README's results table, here corner by corner. signoff labels the extracted rows "on the
-schematic" because the blocks other than the two cores are schematics. SNR and read noise are
-estimates. The model column is the channel model's high-gain CDS output under the real sequencer,
-with its parameters taken from block simulations of the extracted cores at that corner, from
-``make model-bench``, which runs ``signoff sim signoff/readout.toml model`` once at each corner
-(build/model/corners.csv), and the model row of ``signoff run signoff/readout.toml`` gives the same
-figures. The model row of the specification compares it with the transistor
-frame of the same bench (at most 5%): 1.96% at tt, 0.86% at ss_cold, 0.15% at ss_hot and 0.19% at
-ff_cold. The model holds no nonlinear term inside its window, so it gives no INL, and its other
-figures are not listed here.
+signoff/readout.toml frame signal linearity dark gain stability --schematic -j 1 --out
+build/datasheet/schematic``. signoff labels the extracted rows "on the schematic" because the
+blocks other than the two cores are schematics. SNR and read noise are estimates. The model
+column is the channel model under the real sequencer, with its parameters taken from block
+simulations of the extracted cores at that corner, from the model and model_dark benches of the
+same sign-off run. Every transient runs with the MIM series resistors at 10 Ohm (see
+`Accurate transients`_).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Model row (at most 5%, or 1 mV in the dark), model minus transistors
+     - tt, ss_cold, ss_hot, ff_cold
+   * - 20 pA, high gain (the specification's row)
+     - +1.24%, +0.97%, +1.25%, +1.21%
+   * - 5 pA, high gain
+     - +2.29%, +1.67%, +2.07%, +2.61%
+   * - 20 pA, n_int 10
+     - +1.37%, +1.04%, +1.27%, +1.46%
+   * - 20 pA, n_int 40
+     - +1.02%, +0.78%, +1.09%, +0.90%
+   * - Dark, high gain, at 70 C
+     - +0.24, +0.13, +0.13, +0.34 mV
+
+The model reads about 1% high at 20 pA at every corner, an error that grows with the integrated
+charge, so it is a gain error whose cause has not been found (doc/failures.rst). Its pedestals are
+tables over five levels, its A0 a table over the output level, and it carries the sr kick.
 
 .. list-table::
    :header-rows: 1
@@ -409,118 +553,173 @@ figures are not listed here.
      - Model
    * - CDS output, 20 pA over 20 us, high gain, under the sequencer (120 to 300 mV)
      - tt
-     - 214.0
-     - 198.0
-     - 201.9
+     - 216.9
+     - 201.1
+     - 203.5
    * -
      - ss_cold
-     - 198.2
-     - 183.6
-     - 182.0
+     - 199.0
+     - 185.5
+     - 187.2
    * -
      - ss_hot
-     - 201.3
-     - 186.9
-     - 187.1
+     - 200.6
+     - 187.0
+     - 189.3
    * -
      - ff_cold
-     - 239.2
-     - 219.7
-     - 219.3
+     - 236.6
+     - 218.1
+     - 220.6
    * - CDS output, 20 pA, high gain, signal testbench (at least 120 mV)
      - tt
-     - 213.9
-     - 197.9
+     - 216.9
+     - 201.1
      -
    * -
      - ss_cold
-     - 199.5
-     - 184.8
+     - 198.9
+     - 185.4
      -
    * -
      - ss_hot
-     - 202.2
-     - 187.7
+     - 200.6
+     - 187.0
      -
    * -
      - ff_cold
-     - 240.5
-     - 220.8
+     - 236.5
+     - 218.1
      -
-   * - SNR at 20 pA, estimate (at least 15, stretch 22)
+   * - SNR at 20 pA, Poisson shot noise, estimate (at least 15, stretch 22)
      - tt
-     - 32.9
-     - 32.1
+     - 30.7
+     - 30.3
      -
    * -
      - ss_cold
-     - 35.0
-     - 34.0
+     - 32.1
+     - 31.7
      -
    * -
      - ss_hot
-     - 32.1
-     - 31.3
+     - 29.4
+     - 28.9
      -
    * -
      - ff_cold
-     - 35.9
-     - 34.9
+     - 32.4
+     - 32.0
      -
    * - Read noise without shot noise, estimate, mV rms (stretch: at most 5)
      - tt
-     - 5.55
-     - 5.27
+     - 5.57
+     - 5.29
      -
    * -
      - ss_cold
-     - 4.73
-     - 4.50
+     - 4.74
+     - 4.52
      -
    * -
      - ss_hot
-     - 5.50
-     - 5.25
+     - 5.52
+     - 5.26
      -
    * -
      - ff_cold
-     - 5.53
-     - 5.22
+     - 5.55
+     - 5.23
+     -
+   * - Read noise in electrons, estimate
+     - tt
+     - 
+     - 65.6
+     -
+   * -
+     - ss_cold
+     - 
+     - 60.8
+     -
+   * -
+     - ss_hot
+     - 
+     - 70.3
+     -
+   * -
+     - ff_cold
+     - 
+     - 59.9
+     -
+   * - Conversion gain, uV/e, from the signal testbench
+     - tt
+     - 
+     - 80.5
+     -
+   * -
+     - ss_cold
+     - 
+     - 74.3
+     -
+   * -
+     - ss_hot
+     - 
+     - 74.9
+     -
+   * -
+     - ff_cold
+     - 
+     - 87.3
      -
    * - Low-gain INL, 20 to 300 pA, % FS (at most 1)
      - tt
-     - 0.011
-     - 0.005
+     - 0.015
+     - 0.008
      -
    * -
      - ss_cold
-     - 0.010
-     - 0.004
-     -
-   * -
-     - ss_hot
-     - 0.008
+     - 0.013
      - 0.007
      -
    * -
+     - ss_hot
+     - 0.015
+     - 0.009
+     -
+   * -
      - ff_cold
-     - 0.012
-     - 0.008
+     - 0.017
+     - 0.010
      -
-   * - Dark CDS output at 70 C, mV (at most 30)
+   * - Dark CDS output at 70 C, magnitude, mV (at most 30)
      - tt
+     - 1.9
      - 1.6
-     - 0.6
-     -
+     - 1.8
    * -
      - ss_hot
-     - 0.7
+     - 1.3
+     - 1.0
+     - 1.1
+   * -
+     - ff_cold
+     - 2.2
      - 1.9
+     - 2.3
+   * - Dark CDS output at -20 C, magnitude, mV (own row, at most 5)
+     - tt
+     - 0.50
+     - 0.39
+     -
+   * -
+     - ss_cold
+     - 0.60
+     - 0.82
      -
    * -
      - ff_cold
-     - 3.8
-     - 2.6
+     - 0.99
+     - 0.94
      -
    * - Gain sigma/mean, 20 mismatch samples at 70 C (at most 2%)
      - tt
@@ -529,17 +728,22 @@ figures are not listed here.
      -
    * - Dark output under mismatch, worst of 20 samples at 70 C, mV (at most 30)
      - tt
-     - 4.2
-     - 7.1
+     - 6.1
+     - 6.1
+     -
+   * - Dark output under mismatch, worst of 20 samples at -20 C, mV (own row, at most 30)
+     - tt
+     - 4.8
+     - 5.1
      -
    * - Reset-phase phase margin, deg (at least 60)
      - tt
-     - 69.5
-     - 69.5
+     - 69.4
+     - 69.4
      -
    * -
      - ss_cold
-     - 68.9
+     - 68.8
      - 68.8
      -
    * -
@@ -554,41 +758,48 @@ figures are not listed here.
      -
    * - Overloaded high-gain frame at 200 pA, mV (at least 250)
      - tt
-     - 842.2
-     - 844.1
+     - 855
+     - 857
      -
    * -
      - ss_cold
-     - 325.7
-     - 327.3
+     - 336
+     - 337
      -
    * -
      - ss_hot
-     - 493.2
-     - 494.9
+     - 510
+     - 512
      -
    * -
      - ff_cold
-     - 1206
-     - 1209
+     - 1215
+     - 1217
      -
    * - Held reset sample change over 20 us, mV (at most 1)
      - ff_cold, 70 C
-     - 0.003
-     - 0.003
+     - 0.002
+     - 0.001
      -
 
-The dark rows run at 70 C at tt, ss_hot and ff_cold only, and the mismatch rows at tt, 70 C.
+The dark rows at 70 C run at tt, ss_hot and ff_cold, and those at -20 C at tt, ss_cold and
+ff_cold, since ss_cold moved to 70 C is ss_hot and the other way round. The mismatch rows run at
+tt. The schematic and extracted columns differ by about 8% in high gain. Most of it is the drawn
+T-network, whose Cfb is 1.97 fF against 1.78 fF on the schematic. Besides, the extraction writes
+every MOS with pre_layout=0 while the schematic uses the kit's default, which changes the hv
+PMOS input pair's gate-drain overlap. Because out moves fold2 by 0.42% of its swing, the
+inn-to-fold2 capacitance adds to Cfb, and that alone raised the high-gain output by 3.7% in
+design review R27. Compare a schematic figure only with another schematic figure. The extracted
+figures, with pre_layout=0 in both cores, are the signed-off ones.
 
 Supply power
 ~~~~~~~~~~~~
 
 Power is the average of all supplies over the three frames of the frame testbench. The
 specification limits it at the typical corner only (at most 75 uW), and the other corners are
-given for the supply design. The extracted figures come from ``signoff sim signoff/readout.toml
-frame --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/datasheet/frame``, one run at each
-corner, because the last sign-off run's values.csv holds power at tt only. The schematic figures
-come from the frame runs of the schematic run above.
+given for the supply design. The extracted figures come from the frame runs of ``signoff run
+signoff/readout.toml`` at each corner (build/signoff/readout/spec/frame/CORNER/run.log), and the
+schematic figures from the frame runs of the schematic run above.
 
 .. list-table::
    :header-rows: 1
@@ -615,6 +826,8 @@ come from the frame runs of the schematic run above.
      - 79.2
      -
 
+At 3.6 V the column takes 79.2 uW at ff_cold, the most of any corner, locked or crossing.
+
 Crossing corners
 ~~~~~~~~~~~~~~~~
 
@@ -632,16 +845,21 @@ Sequencer logic
 ~~~~~~~~~~~~~~~
 
 The sequencer's self-checking testbench (``rtl/tb_sequencer.sv``) runs it in Icarus around the
-channel model and checks every phase length and switch level for n_int and n_settle at 0, 1, 20,
-30 and 255, a gain change between frames, a settings change during reset, rst_n asserted in
-mid-frame, and the model's CDS output against light, n_int and gain. The reset test
-(``rtl/tb_reset.sv``) drives rst_n from 1 and from X down to 0 and counts any X or Z output
-after reset. ``signoff sim signoff/readout.toml sequencer --corner tt`` gives no failure and no
-unknown output.
+channel model, with the typical parameters of ``model/params_tt.txt`` (made by ``make
+model-params`` from the model bench at tt). It checks every phase length and switch level for
+n_int and n_settle at 0, 1, 20, 30 and 255, fails if two switches open on one clock edge, and
+checks a gain change between frames, a settings change during reset, rst_n asserted in every
+phase and in the synchroniser's latency, and the model's CDS output against light, n_int and
+gain. The reset test (``rtl/tb_reset.sv``) drives rst_n from 1 and from X down to 0 with the
+clock stopped and counts any X or Z output. ``signoff run signoff/readout.toml`` gives no failure
+and no unknown output.
 
 The sequencer goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (``make flow``), and
-each corner is then timed in its own OpenSTA session with only its Liberty and a 5% derate. From
-``signoff sim signoff/readout.toml flow --corner tt``:
+each corner is then timed in its own OpenSTA session with only its Liberty and a 5% derate, on
+the 1 MHz clock and again on a 10 ns clock so that the logic depth shows. The flow bench then
+simulates the flow's final Verilog with the kit's cell models in Icarus under the sequencer's
+testbench, once with a clean release of rst_n and once with each net of the rst_n tree held low
+over the first clock edge. From the flow bench of ``signoff run signoff/readout.toml``:
 
 .. list-table::
    :header-rows: 1
@@ -650,15 +868,23 @@ each corner is then timed in its own OpenSTA session with only its Liberty and a
    * - Figure
      - Value
    * - Cells, core area
-     - 249, about 4,000 um2 in an 80 x 80 um core (66.5% utilisation)
-   * - Worst slack at the slow corner (1.08 V, 125 C), 5% derate
-     - 0.29 ns (hold; setup slack about 997 ns on the 1 us clock)
-   * - Worst slack at the fast corner (1.32 V, -40 C), 5% derate
-     - 0.11 ns (hold)
+     - 271, 4,124 um2 in an 80 x 80 um core
+   * - Setup and hold slack at the slow corner (1.08 V, 125 C), 1 MHz, 5% derate
+     - 996.67 ns and 0.274 ns
+   * - Setup and hold slack at the fast corner (1.32 V, -40 C), 1 MHz, 5% derate
+     - 997.35 ns and 0.102 ns
+   * - Setup slack on a 10 ns clock, slow and fast
+     - 6.67 ns and 7.35 ns
+   * - Gate-level failures, clean and split release of rst_n
+     - 0
    * - Routing, DRC, antenna and limit violations
      - 0
 
-The timing uses the platform's one nominal RC extraction, which is about 11% off the minimum and
+The worst path on the 10 ns clock runs from the n_settle input (2 ns port budget) through the
+zero-count logic into the latched settle count. rst_n reaches only the two synchroniser flops.
+The gate-level simulation has zero delay, because Icarus ignores the specify blocks of the kit's
+cell models, so the reset tree's skew is modelled by holding each reset net over an edge. The
+timing uses the platform's one nominal RC extraction, which is about 11% off the minimum and
 maximum RC that a sign-off extraction would use.
 
 Noise spectrum
@@ -680,8 +906,10 @@ Transfer and integration time
 -----------------------------
 
 These records are too long for sign-off, so they come from the channel model, with the
-parameters of the tt run of ``make model-bench`` (OTA and T-network extracted), written by
-``make model-records`` and drawn by ``make plots``.
+parameters that the model bench of ``signoff run signoff/readout.toml`` took at tt (OTA and
+T-network extracted, ``build/signoff/readout/spec/model/tt/model_params.txt``), written by
+``python3 -m readout.model_records transfer`` and ``n_int`` with those parameters (``make
+model-records`` does the same from its own model bench runs) and drawn by ``make plots``.
 
 .. figure:: transfer.png
    :width: 100%
@@ -689,31 +917,27 @@ parameters of the tt run of ``make model-bench`` (OTA and T-network extracted), 
    CDS output against photocurrent over 20 us in both gains, channel model at tt
    (build/model/transfer.csv).
 
-In high gain the output rises by about 10.2 mV/pA up to 60 pA (610 mV), reaches 759 mV at 70 pA,
-and stays at 832 mV from 80 to 200 pA, because the reset sample is capped at 1.65 V while the
-signal sample rises further. An overloaded pixel therefore never reads as dark. The transistor
-frame testbench gives 844 mV at 200 pA at tt. In low gain the output is 14.5 mV at 20 pA and
-246.3 mV at 300 pA. A dark frame reads -2.2 mV in either gain in the model, against 0.6 to
-2.6 mV on the transistors at 70 C, because the model takes its sampling pedestals from a 1 kOhm
-source.
+In high gain the output rises by about 10.2 mV/pA and stays linear up to 65 pA (663 mV). It
+reaches 772 mV at 70 pA and stays at 845 mV from 75 to 200 pA, because the reset sample is capped
+near 1.65 V while the signal sample rises further. An overloaded pixel therefore never reads as
+dark. The transistor frame testbench gives 857 mV at 200 pA at tt (overload row). In low gain the
+output is 17.5 mV at 20 pA and 249.1 mV at 300 pA. A dark frame reads 0.8 mV in high gain and
+1.0 mV in low gain in the model.
 
 .. figure:: n_int.png
    :width: 100%
 
    CDS output against n_int at 5 pA and in the dark, high gain, channel model at tt
-   (build/model/n_int.csv). At 5 pA the CTIA output stays under 1.62 V at 255 cycles.
+   (build/model/n_int.csv). At 5 pA the CTIA output stays within its window at 255 cycles.
 
 The output is close to proportional to n_int, but not exactly. With the dark frame taken off, the
-output per cycle is 2.5% above that of 20 cycles at 10 cycles, 1.7% below it at 40 cycles and
-3.2% below it at 255 cycles. The loop lag tau = CL/(beta gm) falls from 6.7 us to 6.0 us when sr
-takes Cr off the load, and the ramp recovers that part of its lag during the integration, which
-adds a nearly fixed share of a microsecond to every frame. A short integration is therefore read
-slightly high. This is larger than the 1% of the plan's estimate. The transistors show it
-too, and somewhat more strongly. Scratch runs of the model bench's transistor frame deck at tt,
-OTA and T-network extracted, at n_int 10, 20 and 40 with 0 and 5 pA (not kept), give 3.6% above
-at 10 cycles and 2.0% below at 40 cycles. The same runs read -4.8 mV in the dark, against
--2.2 mV in the model, and that difference makes up 2.6 mV of the model's 3.9 mV error at tt.
+output per cycle at 5 pA is 2.1% above that of 20 cycles at 10 cycles, 1.4% below it at 40
+cycles and 2.4% below it at 255 cycles. The loop lag tau = CL/(beta gm) falls when sr takes Cr
+off the load, and the ramp recovers that part of its lag during the integration, which adds a
+nearly fixed share of a microsecond to every frame, so a short integration reads slightly high.
+The transistors show the same. The model rows compare model and transistors at n_int 10 and 40
+directly (+1.04 to +1.46% and +0.78 to +1.09%, signed, model minus transistors).
 
-Over the corners the model's high-gain output at 20 pA is 182.0 to 219.3 mV (model column of the
-results above), a spread of 19%, which follows Cfb (2.16 fF at the slow corners with wcs
-passives, 1.84 fF at ff_cold with bcs).
+Over the corners the model's high-gain output at 20 pA is 187.2 to 220.6 mV (model column of the
+results above), which follows Cfb (larger at the slow corners with wcs passives, smaller at
+ff_cold with bcs).

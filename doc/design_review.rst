@@ -3,7 +3,8 @@ Design review
 
 The plan of the channel was reviewed against the specification before design work, by working
 concrete cases through it by hand, and again after the first cut, before the cores were drawn
-(R11 to R18). R10, R19 and R20 are the project's own, added with the parts that they guard. The table keeps each failing case, its fix and what covers it now. Figures come
+(R11 to R18), and once more after sign-off, by running the channel as a designer would (R21 to
+R32). R10, R19 and R20 are the project's own, added with the parts that they guard. The table keeps each failing case, its fix and what covers it now. Figures come
 from ``signoff run signoff/readout.toml`` with the OTA and the T-network extracted, unless another
 run is named.
 
@@ -192,3 +193,97 @@ run is named.
        tt``) with a settings change in the first reset cycle; planted fault
        settings_latched_in_reset, the frame start taken at every edge whose next phase is reset
        (7 failures, caught)
+   * - R21
+     - The routed sequencer froze in reset: synthesis recoded the phase register one-hot and
+       dropped the default branch, and rst_n reached the flip-flops with no synchroniser, so a
+       release inside the reset tree's skew (0.62 ns at slow) left every switch closed.
+     - high
+     - The phase register keeps its encoding (fsm_encoding none), and a two-flop synchroniser,
+       asserted asynchronously, releases the reset on the clock. rst_n now reaches only the two
+       synchroniser flops. The datasheet gives rst_n's timing.
+     - flow_gatesim row: the flow bench simulates its routed netlist with a clean release and with
+       each rst_n net held over the first edge (0 failures); planted fault
+       reset_without_synchroniser (417 failures, caught)
+   * - R22
+     - Transient figures followed the integration method, because the kit's cap_cmim puts 55 mOhm
+       in series with every unit (the schematic dark frame at tt read 4.25 mV with gear and
+       0.38 mV with trap).
+     - high
+     - Every deck with MIM units alters each unit's series resistor to 10 Ohm before the first
+       analysis and after every reset, and reads each back. The capacitances stay as the kit
+       gives them, and a missed unit fails the run.
+     - ``make convergence``, outside CI: gear and trap at 10 Ohm and with the resistor left out
+       agree within 0.011 mV dark and 0.011% at 20 pA (datasheet); ``tests/test_decks.py``,
+       ``tests/test_mim_series.py``, ``tests/test_convergence.py``
+   * - R23
+     - The model missed its 5% at low light (+7.07% at 5 pA): its pedestals were a straight line,
+       A0 was taken at one level, the sr kick was missing, and its errors were printed unsigned.
+     - high
+     - Pedestals at five levels, A0 as a table over the output level, the sr kick, signed errors,
+       and a mandatory, complete parameter file.
+     - own rows model_low_light, model_nint10, model_nint40 and model_dark at every corner
+       (at most +2.61% and +0.34 mV); ``tests/test_model_params.py``
+   * - R24
+     - The dark output was worst when cold (-8.76 mV at ss_cold at -20 C), from the reset sample's
+       pedestal, which grew with vclamp.
+     - medium
+     - The reset-sample switch is 2u with a 0.95u dummy (0.475 of it), so the pedestal on hr
+       stays within 1 mV over the corners and temperatures.
+     - own rows dark_cold (at most 0.94 mV) and dark_mismatch_cold (at most 5.1 mV); the dark
+       row (at most 1.9 mV) and dark_mismatch (6.1 mV)
+   * - R25
+     - The read-noise stretch row misses by more than the pending list said: 6.23 mV at ss with
+       bcs passives at 70 C.
+     - medium
+     - Not fixed here: the quieter CTIA of the plan's next stage. The datasheet's claim that CL
+       can't lower the 1/f part is withdrawn.
+     - read_noise row at every corner (5.29 mV at tt); the crossings' read noise
+       (doc/crossings.rst); signoff/pending quotes the worst crossing
+   * - R26
+     - The SNR's shot noise was the stationary .noise figure through the lagging loop (3.21 mV at
+       tt) below the Poisson 3.96 mV, and the weighting had no 1/f test.
+     - medium
+     - The snr row counts q(Iph + Idark)Ts as Poisson through the measured conversion gain (4.02
+       mV at tt, SNR 30.3), and prints the stationary figure beside it.
+     - snr row; ``tests/test_cds_noise.py`` with H = 1/(sC(1 + s tau)) and a band-limited 1/f
+       spectrum against their closed forms; ``tests/test_signal.py``
+   * - R27
+     - The CTIA gain depends on the input pair's gate-drain overlap through out moving fold2 by
+       0.42% of its swing, so pre_layout=0 raised the high-gain output by 3.7%.
+     - medium
+     - The datasheet says which pre_layout setting each figure uses. The higher NMOS cascode gain
+       that cuts this path belongs to the quieter CTIA.
+     - schematic and extracted columns side by side (datasheet results); open for the quieter
+       CTIA
+   * - R28
+     - The OTA's A B B A rows put the A half on both end contacts (fold1's drain diffusion
+       5.10 um2 against fold2's 2.85), and the sinks, mirror and cascodes have no end dummies.
+     - low
+     - Not fixed here: the OTA is redrawn with end dummies for the quieter CTIA.
+     - open for the quieter CTIA
+   * - R29
+     - The T-network's picture showed 167 identical squares with overlapping pin labels.
+     - low
+     - The layout script writes its unit map, and the picture colours every unit by role (Cf,
+       C2, C1, dummy) without device text, with the pin names outside the outline.
+     - doc/tnetwork_layout.png (``make pictures``)
+   * - R30
+     - A zero count put two switch edges on one clock edge.
+     - low
+     - A count of zero runs as one, so one clock cycle always separates the gain and sr edges
+       and the sr and ss edges.
+     - sequencer bench, whose monitor fails when two switches open on one edge, with n_int and
+       n_settle at 0
+   * - R31
+     - The flow printed one slack, which at 1 MHz is always the hold slack.
+     - low
+     - Setup and hold slack apart at each corner, and the setup slack on a 10 ns clock too.
+     - flow bench (setup 6.67 and 7.35 ns at 10 ns; hold 0.27 and 0.10 ns)
+   * - R32
+     - A user couldn't design with the datasheet: no sequencer ports or timing, operating
+       conditions, conversion gain, read noise in electrons, linear range or area, and two
+       3.6 V power figures.
+     - low
+     - The datasheet gives those, each figure with its run. The undrawn blocks' area is not yet
+       known (the rest of the column is drawn in a later stage).
+     - doc/datasheet.rst

@@ -265,3 +265,61 @@ ss_hot and ff at 70 C, and the dark output between -0.82 and +1.93 mV (the same 
 a 1.35u dummy left a 3.8 mV spread, and 2u with a 0.9u or 1.0u dummy kept the spread under
 1.8 mV but sat 1 to 2 mV off centre. The replica in the bias block that sets vclamp was kept at
 4u, so vclamp and the cap on hr did not move.
+
+Series resistance of 1 kOhm in the convergence check
+----------------------------------------------------
+
+The first ``make convergence`` also ran every deck with the MIM series resistors at 1 kOhm, and
+the dark frame at tt and 27 C moved by 0.15 to 0.19 mV against 10 Ohm, over the 0.05 mV that the
+methods must agree within. A split put 1 kOhm on the four CDS and bias units alone (-0.134 mV)
+and on the 167 T-network units alone (-0.005 mV). 1 kOhm with the 100 fF holds and the 0.8 pF
+load gives 0.1 to 0.8 ns, near the 2 ns switch edges, so it changes how the switch charge splits
+and is a change of the circuit rather than of the numerics. The check therefore judges gear and
+trap at 10 Ohm and with the resistor left out, and prints the 1 kOhm runs as a record only.
+
+Channel model
+-------------
+
+The model read a nearly fixed +3 to +4 mV high, which the 20 pA row hid: +7.07% at 5 pA in high
+gain. Its pedestals were a straight line through two levels, its A0 was taken at one output
+level, and the sr kick on the CTIA output (-5.6 mV at tt) was missing. The model bench now probes
+the pedestals at 0.85, 0.95, 1.1, 1.3 and 1.6 V, each probe with its own bias, shifters and the
+column's 1 pF follower loads, takes A0 from a swing sweep as a table over the output level, and
+measures the kick on a whole dark channel. Four faults were met on the way:
+
+- vvp crashed (exit -11) with no output, because Icarus 13 passed an element of a task's own
+  dynamic-array output on to another task's output. The task now reads into a local variable.
+- With 10 and 100 GOhm in the swing stage, about 10 pA of leakage into the OTA's inverting input
+  lifted the output by about 1 V, and the A0 table lost its 0.8 V point. The stage is back at 1
+  and 10 GOhm, which lowers A0 by about 4% and the output by under 0.1%.
+- The pedestal probes read the sr pedestal 0.4 mV high (3.34 mV at 0.883 V against 2.92 mV on
+  the dark channel), because the probes' followers lacked the 1 pF next-stage load. They carry
+  it now.
+- The model's frame testbench declared rst_n as 0, which gives no negative edge, so the
+  sequencer's new reset synchroniser was never cleared and the model's frame started one clock
+  before the transistors' (58.5 us against 59.5 us to the read). The model bench refused the
+  comparison. The testbench now asserts rst_n as an edge at 1 ns, as the co-simulation does.
+
+The model still reads +0.9 to +1.4% high at 20 pA, an error that grows with the integrated charge
+(+1.24, +2.45 and +4.01 mV at n_int 10, 20 and 40 at tt), so it is a gain error and not an
+offset. Its cause has not been found.
+
+Sequencer reset and the routed netlist
+--------------------------------------
+
+Synthesis recoded the phase register one-hot and dropped the RTL's default branch, and rst_n
+reached the flip-flops with no synchroniser. A scratch flow of that RTL gave 887 failures in the
+gate-level simulation, and holding one of its six reset nets (phase[1..5], or the buffer before
+them) over the first clock edge froze it with no frame read. The phase register now keeps its
+encoding (``fsm_encoding = "none"``), and a two-flop synchroniser releases the reset on the
+clock, so rst_n reaches the two synchroniser flops alone. Other faults met:
+
+- The settings fault's patch applied only with a fuzz of 2 once the synchroniser moved its
+  context, and was regenerated from a real diff.
+- Icarus refuses to force a variable driven by a continuous assignment, so the RTL split test
+  forces the synchroniser register instead of the core's reset net.
+- The gate-level netlist parser first took a net across a missing comma. The garbled-netlist
+  test caught it, and a net may no longer hold parentheses.
+- Icarus ignores the specify blocks of the kit's cell models ("ifnone with an edge-sensitive path
+  is not supported"), so the gate-level simulation has zero delay and the reset tree's skew is
+  modelled by holding each reset net over an edge.

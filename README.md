@@ -35,7 +35,9 @@ to its target.
 
 An overloaded high-gain frame must never read as dark. The reset-sample switch is therefore
 driven from vclamp, one replica switch threshold above two diodes, so hr can't follow the CTIA
-above about 1.5 to 1.8 V, and nothing loads hr while it holds.
+above about 1.5 to 1.8 V, and nothing loads hr while it holds. The switch gives more than half its
+channel charge to the CTIA side as it opens, so its dummy is 0.475 of it rather than a half,
+which keeps the dark output within 1 mV from -20 to 70 C.
 
 ## Layout
 
@@ -69,58 +71,70 @@ signoff labels these rows "on the schematic" because those other blocks are sche
 schematic figures come from `signoff sim signoff/readout.toml frame signal linearity dark gain
 stability --schematic`, on the same cells with every block as its schematic. The range over the
 corners is given, with the corner of the figure nearest its limit. SNR and noise are estimates
-from .noise, because ngspice has no periodic noise analysis. The model column is the channel
-model (model/channel.sv) under the real sequencer, with the parameters that the model bench takes
-from block simulations of the extracted cores at each corner, from the model row of the same
-`signoff run signoff/readout.toml` (`make model-bench` gives the same figures).
+from .noise, because ngspice has no periodic noise analysis, and the SNR counts the shot noise
+as Poisson through the measured conversion gain. The model column is the channel model
+(model/channel.sv) under the real sequencer, with the parameters that the model bench takes from
+block simulations of the extracted cores at each corner, from the model rows of the same sign-off
+run. Every transient runs with the kit's MIM series resistors raised to 10 Ohm
+(benches/mim_series.spice), and `make convergence` shows the figures agree with gear and trap and
+with the resistor left out (doc/datasheet.rst).
 
 | Figure | Limit | Schematic | Extracted | Model | Nearest limit |
 |---|---|---|---|---|---|
-| CDS output, 20 pA over 20 us, high gain, under the sequencer, tt | 120 to 300 mV | 214.0 mV | 198.0 mV | 201.9 mV | tt |
-| The same at every corner | 120 to 300 mV | 198.2 to 239.2 mV | 183.6 to 219.7 mV | 182.0 to 219.3 mV | ss_cold |
-| Model against its bench's own transistor frame | at most 5% | | | 0.15 to 1.96% | tt |
-| CDS output, 20 pA, high gain (signal bench) | at least 120 mV | 199.5 to 240.5 mV | 184.8 to 220.8 mV | | ss_cold |
-| SNR at 20 pA (estimate) | at least 15 (stretch 22) | 32.1 to 35.9 | 31.3 to 34.9 | | ss_hot |
-| Read noise without shot noise (estimate) | stretch: at most 5 mV rms | 4.73 to 5.55 mV, missed | 4.50 to 5.27 mV, missed | | tt |
-| Low-gain INL, 20 to 300 pA | at most 1% FS | 0.012% FS | 0.0078% FS | | ff_cold |
-| Dark CDS output at 70 C | at most 30 mV | 3.8 mV | 2.6 mV | | ff_cold |
+| CDS output, 20 pA over 20 us, high gain, under the sequencer, tt | 120 to 300 mV | 216.9 mV | 201.1 mV | 203.5 mV | tt |
+| The same at every corner | 120 to 300 mV | 199.0 to 236.6 mV | 185.5 to 218.1 mV | 187.2 to 220.6 mV | ss_cold |
+| Model against its bench's own transistor frame, signed, 20 pA | at most 5% | | | +0.97 to +1.25% | ss_hot |
+| The same at 5 pA, at n_int 10 and 40 (own rows) | at most 5% | | | +0.78 to +2.61% | ff_cold, 5 pA |
+| Model dark output at 70 C against the transistors (own row) | at most 1 mV | | | +0.13 to +0.34 mV | ff_cold |
+| CDS output, 20 pA, high gain (signal bench) | at least 120 mV | 198.9 to 236.5 mV | 185.4 to 218.1 mV | | ss_cold |
+| SNR at 20 pA (estimate) | at least 15 (stretch 22) | 29.4 to 32.4 | 28.9 to 32.0 | | ss_hot |
+| Read noise without shot noise (estimate) | stretch: at most 5 mV rms | 4.74 to 5.57 mV, missed | 4.52 to 5.29 mV, missed | | tt |
+| Read noise in electrons (estimate) | | | 60 to 70 e | | |
+| Conversion gain | | | 74.3 to 87.3 uV/e | | |
+| Low-gain INL, 20 to 300 pA | at most 1% FS | 0.017% FS | 0.010% FS | | ff_cold |
+| Dark CDS output at 70 C | at most 30 mV | 2.2 mV | 1.9 mV | | ff_cold |
+| Dark CDS output at -20 C (own row) | at most 5 mV | 0.99 mV | 0.94 mV | | ff_cold |
 | Gain sigma, 20 mismatch samples at 70 C | at most 2% | 0.34% | 0.29% | | tt |
-| Dark output under mismatch, every sample | at most 30 mV | 4.2 mV | 7.1 mV | | tt, 70 C |
+| Dark output under mismatch at 70 C, every sample | at most 30 mV | 6.1 mV | 6.1 mV | | tt |
+| Dark output under mismatch at -20 C, every sample (own row) | at most 30 mV | 4.8 mV | 5.1 mV | | tt |
 | Reset-phase phase margin | at least 60 deg | 68.5 to 69.7 deg | 68.6 to 69.6 deg | | ff_cold |
 | Supply power | at most 75 uW | 71.7 uW | 71.7 uW | | tt |
-| Overloaded high-gain frame at 200 pA | at least 250 mV | 325.7 mV | 327.3 mV | | ss_cold |
-| Held reset sample change over 20 us | at most 1 mV | 0.003 mV | 0.003 mV | | ff_cold at 70 C |
+| Overloaded high-gain frame at 200 pA | at least 250 mV | 335.6 mV | 337.2 mV | | ss_cold |
+| Held reset sample change over 20 us | at most 1 mV | 0.002 mV | 0.001 mV | | ff_cold at 70 C |
 
 Each drawn core also has a configuration of kind analog, which runs the kit's DRC deck, LVS and
-its rows with only that core extracted. Both end SIGNOFF PASS.
+its rows with only that core extracted. Both end SIGNOFF PASS (`signoff run signoff/ota.toml`,
+`signoff run signoff/tnetwork.toml`).
 
 | Configuration | Row | Limit | Extracted |
 |---|---|---|---|
 | signoff/ota.toml | Reset-phase phase margin | at least 60 deg | 68.1 to 69.2 deg (worst ff_cold) |
-| signoff/tnetwork.toml | CDS output, 20 pA, high gain | at least 120 mV | 180.8 to 215.0 mV (worst ss_cold) |
+| signoff/tnetwork.toml | CDS output, 20 pA, high gain | at least 120 mV | 181.5 to 212.3 mV (worst ss_cold) |
 | signoff/tnetwork.toml | Direct in-to-out capacitance (project row) | at most 0.1 fF | 0.0528 fF |
 
 The mismatch rows run on the extracted T-network, whose units stay separate instances with a
-draw each (a scratch run of the coupling bench at three seeds moved Cfb by about 0.5%), so the
-extracted gain sigma is not inflated by merged devices. Thirteen crossing corners were run once
-outside CI with both cores extracted (doc/crossings.rst); no block failed there. At vdd 3.6 V
-the column takes up to 78.8 uW, which the specification's typical power row does not judge.
+draw each, so the extracted gain sigma is not inflated by merged devices. Thirteen crossing
+corners were run once outside CI with both cores extracted (`make crossings`, doc/crossings.rst).
+At vdd 3.6 V the column takes up to 79.2 uW (ff_cold), which the specification's typical power
+row does not judge.
 
 The sequencer passes its self-checking Icarus bench around the channel model with no failure and
-its reset test with no unknown output (`signoff sim signoff/readout.toml sequencer --corner tt`).
-Through the kit's stock OpenROAD flow (`make flow`, which runs flow/run.sh) it takes 249 cells
-and about 4,000 um2 in an 80 x 80 um core, is routed with no violation, and has a worst slack of
-0.29 ns at the slow corner and 0.11 ns at the fast corner with a 5% derate, both of them hold
-slack (`signoff sim signoff/readout.toml flow --corner tt`, and the same in `signoff run
-signoff/readout.toml`). signoff/readout.toml, signoff/ota.toml and signoff/tnetwork.toml all end
-SIGNOFF PASS, and `.ci/run` took 2 min 44 s on a clean clone on 8 cores. Four planted faults
-are caught in those runs (faults of readout.toml and tnetwork.toml): the long reset switch (phase margin 40.0 degrees at ss_hot), a C2 unit moved beside
-Cf in the layout (0.535 fF from in to out), a CDS sample capacitor drawn with its sides ten times too long
-(high-gain CDS output 60.9 mV at ss_hot) and sequencer settings latched through reset (7
-failures). doc/datasheet.rst begins from the
-noise budget and gives every figure corner by corner. With both cores extracted, one 64 us
-high-gain frame takes about 10 s on one core (`signoff sim signoff/readout.toml dark --corner
-tt -j 1`, 10.6 s wall with the model load).
+its reset test with no unknown output. A two-flop synchroniser releases its reset, so the first
+frame starts on the third rising clock edge after rst_n rises, and a count of zero runs as one.
+Through the kit's stock OpenROAD flow (`make flow`, which runs flow/run.sh) it takes 271 cells and
+4,124 um2 in an 80 x 80 um core, is routed with no violation, and has a hold slack of 0.27 ns at
+the slow corner and 0.10 ns at the fast corner with a 5% derate (setup slack 6.67 and 7.35 ns on
+a 10 ns clock). The flow bench then simulates the routed netlist under the sequencer's testbench,
+with a clean reset release and with each net of the rst_n tree held over the first clock edge,
+with no failure. These figures come from `signoff run signoff/readout.toml`.
+signoff/readout.toml, signoff/ota.toml and signoff/tnetwork.toml all end SIGNOFF PASS, and
+`.ci/run` took CI_TIME on a clean clone on 8 cores. Five planted faults are caught in those runs
+(faults of readout.toml and tnetwork.toml): the long reset switch (phase margin 40.0 degrees at
+ss_hot), a C2 unit moved beside Cf in the layout (0.535 fF from in to out), a CDS sample capacitor
+drawn with its sides ten times too long (high-gain CDS output 64.1 mV at ss_hot), sequencer
+settings latched through reset (7 failures) and a sequencer without its reset synchroniser (417
+gate-level failures). doc/datasheet.rst begins from the noise budget and gives every figure
+corner by corner.
 
 ## Use
 
@@ -134,6 +148,8 @@ tt -j 1`, 10.6 s wall with the model load).
 | `make crossings` | Every block check at the thirteen crossing corners, outside CI |
 | `make model-bench` | The model bench at each corner, into build/model/bench.CORNER |
 | `make model-records` | Model records too long for CI: transfer in both gains, CDS output against n_int, and the corners (build/model/*.csv) |
+| `make model-params` | The typical model parameters that the sequencer's testbenches use (model/params_tt.txt, committed) |
+| `make convergence` | The dark and 20 pA frames with gear and trap, with the MIM series resistors at 10 Ohm and left out, outside CI |
 | `make sequencer-bench` | The sequencer's self-checking bench and reset test in Icarus |
 | `make flow` | The sequencer through the kit's stock OpenROAD flow into build/flow, then timed at slow and fast |
 | `make noise-budget` | The datasheet's noise budget at tt and ss_hot, into build/noise_budget |
