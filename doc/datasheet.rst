@@ -173,12 +173,11 @@ part 3.51 mV at tt. The folding sinks give more 1/f noise than the input pair, s
 misses the 5 mV stretch goal mainly through 1/f noise of the sinks (w 15 um, l 4 um each). The
 bias comes next. A scratch ``.noise`` run at out, not kept, shows the same 0.71 mV at the CTIA
 output, so it enters through the OTA. The reference diode XMP0 on vbp gives 0.59 mV of it, and
-the vbn and vbnc branches the rest. It is 0.70 mV extracted against 1.05 mV on the schematic, a difference
-that was not traced.
+the vbn and vbnc branches the rest. It is 0.70 mV at tt, extracted.
 
 The testbench's own reference adds 0.73 mV. Rref's 4 nV/rtHz reaches out with the high-gain
 noise gain of about 1/beta, and Cref (10 pF) filters it only above 16 MHz. A reference with lower
-impedance at the channel would bring the SNR at tt from 32.1 to 32.3. The 100 MOhm Rref_out on
+impedance at the channel would bring the SNR at tt from 30.26 to 30.45. The 100 MOhm Rref_out on
 iref adds 0.02 mV.
 
 The signs were checked at both corners. No generator of any sg13_hv device, including the

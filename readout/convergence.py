@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from readout import ReadoutError
-from readout.mim_series import MODEL, MimSeriesError, read_text, spice_number, units
+from readout.mim_series import MODEL, MimSeriesError, listed_devices, read_text, spice_number, units
 from readout.runlog import RunLog
 
 METHODS = ("gear", "trap")
@@ -35,7 +35,6 @@ _MIM_SHELL = re.compile(r"(?i)^\s*shell\s+PYTHONPATH=(\S+)\s+python3\s+-m\s+read
 _LISTING = re.compile(r"(?i)^\s*listing\s+expand\s*>\s*mim_listing\.txt\s*$")
 _MIM_LINE = re.compile(r"(?i)readout\.mim_series|mim_alter\.cmd|mim_checked\.cmd")
 _PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
-_LISTED = re.compile(r"\s*\d+\s*:\s*(.*)")
 _MIM_ECHO = re.compile(r"mim series: (\d+) cap_cmim units at (\S+) Ohm")
 _BARE_ECHO = re.compile(r"mim bare: (\d+) cmim_core capacitors without series resistor")
 
@@ -125,21 +124,13 @@ def bare_deck(deck, units_expected):
 
 def _listing_capacitors(listing):
     """name -> (nodes, parameters) of every cmim_core capacitor, and the names of every resistor."""
-    capacitors, resistors = {}, set()
-    for line in listing.splitlines():
-        found = _LISTED.match(line)
-        if not found:
-            continue
-        words = found[1].split()
-        if len(words) < 3:
-            continue
-        name = words[0].lower()
-        if name[0] == "r":
-            resistors.add(name)
-        elif name[0] == "c" and len(words) > 3 and words[3].lower() == MODEL:
-            parameters = {key.lower(): spice_number(value)
-                          for key, value in _PARAMETER.findall(" ".join(words[4:]))}
-            capacitors[name] = (words[1:3], parameters)
+    listed_resistors, listed_capacitors = listed_devices(listing)
+    capacitors = {}
+    for _number, name, words in listed_capacitors:
+        parameters = {key.lower(): spice_number(value)
+                      for key, value in _PARAMETER.findall(" ".join(words[4:]))}
+        capacitors[name] = (words[1:3], parameters)
+    resistors = set(listed_resistors)
     return capacitors, resistors
 
 

@@ -34,11 +34,8 @@ def spice_number(text):
     return float(found[1]) * _SCALE.get((found[2] or "").lower(), 1.0)
 
 
-def units(listing, source="listing"):
-    """Every cap_cmim unit of an expanded listing as (series resistor, its resistance in Ohm).
-
-    A unit is a cmim_core capacitor c.PATH.c1 whose first node is fed by the resistor r.PATH.r1.
-    """
+def listed_devices(listing):
+    """Resistors {name: (line, words)} and cmim_core capacitors [(line, name, words)] of an expanded listing."""
     resistors, capacitors = {}, []
     for number, line in enumerate(listing.splitlines(), start=1):
         found = _LINE.match(line)
@@ -52,6 +49,15 @@ def units(listing, source="listing"):
             resistors[name] = (number, words)
         elif name[0] == "c" and len(words) > 3 and words[3].lower() == MODEL:
             capacitors.append((number, name, words))
+    return resistors, capacitors
+
+
+def units(listing, source="listing"):
+    """Every cap_cmim unit of an expanded listing as (series resistor, its resistance in Ohm).
+
+    A unit is a cmim_core capacitor c.PATH.c1 whose first node is fed by the resistor r.PATH.r1.
+    """
+    resistors, capacitors = listed_devices(listing)
 
     found = []
     for number, name, words in capacitors:
