@@ -203,7 +203,8 @@ Every figure below comes from one run of ``make crossings`` with the OTA and the
 extracted (Cf 10, C2 10 and C1 101 units of 1.15 um) and the other blocks as schematics. Every
 deck raised the MIM series resistors to 10 Ohm, also after each reset of the signal testbench.
 All 390 runs (260 of them mismatch samples) finished without an ngspice error, and the run took
-1,432 s (24 minutes) on three cores.
+906 s on six cores (``make crossings CROSSING_JOBS=6``). The sample switches are those of the
+signed-off CDS, the 2u reset-sample switch with its 0.95u dummy.
 
 Specification rows:
 
@@ -217,83 +218,83 @@ Specification rows:
      - INL (% FS)
      - Phase margin (deg)
    * - ss_bcs_cold
-     - 5.33
-     - 33.3
-     - 213.7
-     - 0.0069
-     - 67.5
+     - 5.35
+     - 31.6
+     - 217.8
+     - 0.0103
+     - 67.4
    * - ss_bcs_hot
-     - 6.23
-     - 30.6
-     - 217.7
-     - 0.0070
-     - 68.4
+     - 6.25
+     - 28.7
+     - 219.8
+     - 0.0133
+     - 68.3
    * - ff_hot_low
-     - 6.10
-     - 31.3
-     - 219.1
-     - 0.0069
+     - 6.12
+     - 29.1
+     - 219.7
+     - 0.0117
      - 69.0
    * - ff_hot_high
-     - 6.10
-     - 31.2
-     - 219.0
-     - 0.0084
+     - 6.12
+     - 29.1
+     - 219.7
+     - 0.0104
      - 69.7
    * - sf_cold_high
-     - 4.81
-     - 34.0
-     - 198.4
-     - 0.0057
-     - 68.8
+     - 4.82
+     - 32.0
+     - 200.6
+     - 0.0093
+     - 68.7
    * - sf_hot_low
-     - 5.61
-     - 31.1
-     - 200.5
-     - 0.0068
+     - 5.63
+     - 29.1
+     - 202.0
+     - 0.0105
      - 69.0
    * - fs_cold_high
-     - 4.85
-     - 34.0
-     - 199.2
-     - 0.0069
+     - 4.87
+     - 31.8
+     - 200.7
+     - 0.0084
      - 69.4
    * - fs_hot_low
-     - 5.65
-     - 31.1
-     - 201.2
-     - 0.0069
+     - 5.67
+     - 29.0
+     - 202.1
+     - 0.0100
      - 69.7
    * - tt_wcs
-     - 4.86
-     - 32.4
-     - 184.6
-     - 0.0046
+     - 4.87
+     - 30.3
+     - 186.1
+     - 0.0077
      - 70.1
    * - tt_bcs
-     - 5.76
-     - 32.2
-     - 217.1
-     - 0.0057
+     - 5.78
+     - 30.2
+     - 218.6
+     - 0.0098
      - 68.8
    * - ss_cold_high
-     - 4.51
-     - 33.7
-     - 183.1
-     - 0.0060
+     - 4.52
+     - 31.7
+     - 185.8
+     - 0.0071
      - 69.5
    * - ss_cold_shifter
-     - 4.51
-     - 33.5
-     - 181.7
-     - 0.0086
+     - 4.52
+     - 31.7
+     - 185.7
+     - 0.0106
      - 69.5
    * - sf_cold_shifter
-     - 4.81
-     - 33.9
-     - 197.6
-     - 0.0133
-     - 68.8
+     - 4.82
+     - 32.0
+     - 200.7
+     - 0.0123
+     - 68.7
    * - Limit
      - at most 5
      - at least 15
@@ -302,11 +303,12 @@ Specification rows:
      - at least 60
 
 The read noise, SNR, CDS output and INL come from the signal and linearity testbenches. The read
-noise and the SNR are estimates from .noise, as at the locked corners. The read noise meets its
-5 mV stretch target at six of the thirteen crossings, all of them at -20 C or with wcs passives.
-It rises with the bcs passives (5.76 mV at tt_bcs against 4.86 mV at tt_wcs) and with
-temperature, and is worst at ss_bcs_hot (6.23 mV) and at ff at 70 C (6.10 mV at ff_hot_high).
-The SNR stays at 30.6 or more, and every other row of this table is met with margin.
+noise and the SNR are estimates from .noise, as at the locked corners, and the SNR counts the shot
+noise as Poisson through the measured conversion gain. The read noise meets its 5 mV stretch
+target at six of the thirteen crossings, all of them at -20 C or with wcs passives. It rises with
+the bcs passives (5.78 mV at tt_bcs against 4.87 mV at tt_wcs) and with temperature, and is worst
+at ss_bcs_hot (6.25 mV) and at ff at 70 C (6.12 mV at ff_hot_low and ff_hot_high). The SNR stays
+at 28.7 or more, and every other row of this table is met with margin.
 
 .. list-table::
    :header-rows: 1
@@ -320,108 +322,108 @@ The SNR stays at 30.6 or more, and every other row of this table is met with mar
      - High-gain frame (mV)
      - Power (uW)
    * - ss_bcs_cold
-     - 11.35
-     - 0.288
-     - 16.43
-     - 171.1
-     - 322.8
-     - 214.0
+     - 1.25
+     - 0.286
+     - 6.66
+     - 179.3
+     - 332.7
+     - 217.9
      - 64.7
    * - ss_bcs_hot
-     - 4.89
-     - 0.286
-     - 10.24
-     - 176.0
-     - 489.6
-     - 217.9
+     - 1.10
+     - 0.284
+     - 5.76
+     - 180.5
+     - 506.5
+     - 219.8
      - 64.5
    * - ff_hot_low
-     - 0.52
-     - 0.290
-     - 6.15
-     - 179.3
-     - 822.9
-     - 219.1
+     - 1.78
+     - 0.292
+     - 6.27
+     - 180.9
+     - 838.8
+     - 219.7
      - 65.0
    * - ff_hot_high
-     - 0.08
-     - 0.291
-     - 5.69
-     - 179.6
-     - 1370.8
-     - 219.1
+     - 1.93
+     - 0.292
+     - 6.38
+     - 181.0
+     - 1386.6
+     - 219.7
      - 78.7
    * - sf_cold_high
-     - 4.61
-     - 0.294
-     - 9.97
-     - 161.8
-     - 957.5
-     - 198.5
+     - 0.53
+     - 0.292
+     - 5.16
+     - 165.9
+     - 967.1
+     - 200.7
      - 78.8
    * - sf_hot_low
-     - 2.78
-     - 0.287
-     - 8.26
-     - 162.9
-     - 588.5
-     - 200.6
+     - 1.32
+     - 0.286
+     - 5.93
+     - 166.0
+     - 605.1
+     - 202.0
      - 64.8
    * - fs_cold_high
-     - 2.92
-     - 0.295
-     - 8.33
-     - 163.1
-     - 1110.5
-     - 199.3
+     - 0.71
+     - 0.293
+     - 5.28
+     - 166.0
+     - 1119.5
+     - 200.8
      - 78.7
    * - fs_hot_low
-     - 1.12
-     - 0.291
-     - 6.68
-     - 164.2
-     - 719.5
-     - 201.3
+     - 1.49
+     - 0.290
+     - 6.03
+     - 166.1
+     - 735.6
+     - 202.1
      - 64.7
    * - tt_wcs
-     - 2.84
-     - 0.294
-     - 8.32
-     - 150.8
-     - 847.0
-     - 184.7
+     - 0.50
+     - 0.292
+     - 5.08
+     - 153.4
+     - 860.2
+     - 186.1
      - 71.7
    * - tt_bcs
-     - 3.70
-     - 0.293
-     - 9.14
-     - 177.5
-     - 841.4
-     - 217.2
+     - 0.62
+     - 0.290
+     - 5.22
+     - 180.8
+     - 854.6
+     - 218.7
      - 71.7
    * - ss_cold_high
-     - 5.21
-     - 0.293
-     - 10.52
-     - 148.7
-     - 869.8
-     - 183.2
+     - 0.26
+     - 0.291
+     - 5.20
+     - 153.2
+     - 879.6
+     - 185.8
      - 78.4
    * - ss_cold_shifter
-     - 8.09
-     - 0.287
-     - 13.13
-     - 146.3
-     - 869.8
-     - 182.0
+     - 0.05
+     - 0.289
+     - 5.25
+     - 152.9
+     - 879.7
+     - 185.7
      - 78.4
    * - sf_cold_shifter
-     - 6.90
-     - 0.291
-     - 11.94
-     - 160.0
-     - 957.6
-     - 197.8
+     - 0.59
+     - 0.288
+     - 5.24
+     - 165.8
+     - 967.2
+     - 200.7
      - 78.8
    * - Limit
      - at most 30
@@ -433,10 +435,10 @@ The SNR stays at 30.6 or more, and every other row of this table is met with mar
      - at most 75
 
 The dark and gain testbenches run at each crossing's own temperature, unlike the locked rows,
-which move every corner to 70 C. The dark output is therefore largest where it is cold, at
-ss_bcs_cold (11.35 mV, and 16.43 mV for the worst of the 20 mismatch samples), against 0.08 mV
-at ff_hot_high. Both stay under the 30 mV limit. The gain sigma is 0.29 to 0.30% everywhere.
-The power limit applies at the typical corner alone, so the 78.8 uW at 3.6 V judges nothing.
+which move every corner to 70 C. The dark output is at most 1.93 mV (ff_hot_high), and the worst
+of the 20 mismatch samples 6.66 mV (ss_bcs_cold), both far under the 30 mV limit. The gain sigma
+is 0.28 to 0.30% everywhere. The power limit applies at the typical corner alone, so the 78.8 uW
+at 3.6 V judges nothing.
 
 Channel and OTA loop:
 
@@ -452,96 +454,96 @@ Channel and OTA loop:
      - CTIA at signal sample (V)
      - hr, overload (V)
    * - ss_bcs_cold
-     - 67.5
-     - 214.0
-     - 322.8
-     - 64.7
-     - 1.354
-     - 1.818
-   * - ss_bcs_hot
-     - 68.4
+     - 67.4
      - 217.9
-     - 489.6
+     - 332.7
+     - 64.7
+     - 1.355
+     - 1.808
+   * - ss_bcs_hot
+     - 68.3
+     - 219.8
+     - 506.5
      - 64.5
      - 1.341
-     - 1.735
+     - 1.718
    * - ff_hot_low
      - 69.0
-     - 219.1
-     - 822.9
+     - 219.7
+     - 838.8
      - 65.0
-     - 1.344
-     - 1.529
+     - 1.345
+     - 1.514
    * - ff_hot_high
      - 69.7
-     - 219.1
-     - 1371
+     - 219.7
+     - 1386.6
      - 78.7
      - 1.340
-     - 1.534
+     - 1.518
    * - sf_cold_high
-     - 68.8
-     - 198.5
-     - 957.5
+     - 68.7
+     - 200.7
+     - 967.1
      - 78.8
      - 1.315
-     - 1.767
+     - 1.758
    * - sf_hot_low
      - 69.0
-     - 200.6
-     - 588.5
+     - 202.0
+     - 605.1
      - 64.8
      - 1.307
-     - 1.680
+     - 1.663
    * - fs_cold_high
      - 69.4
-     - 199.3
-     - 1110
+     - 200.8
+     - 1119.5
      - 78.7
      - 1.315
-     - 1.662
+     - 1.653
    * - fs_hot_low
      - 69.7
-     - 201.3
-     - 719.5
+     - 202.1
+     - 735.6
      - 64.7
-     - 1.306
-     - 1.576
+     - 1.307
+     - 1.560
    * - tt_wcs
      - 70.1
-     - 184.7
-     - 847.0
+     - 186.1
+     - 860.2
      - 71.7
      - 1.279
-     - 1.671
+     - 1.657
    * - tt_bcs
      - 68.8
-     - 217.2
-     - 841.4
+     - 218.7
+     - 854.6
      - 71.7
-     - 1.346
-     - 1.682
+     - 1.347
+     - 1.669
    * - ss_cold_high
      - 69.5
-     - 183.2
-     - 869.8
+     - 185.8
+     - 879.6
      - 78.4
      - 1.283
-     - 1.812
+     - 1.802
    * - ss_cold_shifter
      - 69.5
-     - 182.0
-     - 869.8
+     - 185.7
+     - 879.7
      - 78.4
      - 1.278
-     - 1.812
+     - 1.802
    * - sf_cold_shifter
-     - 68.8
-     - 197.8
-     - 957.6
+     - 68.7
+     - 200.7
+     - 967.2
      - 78.8
      - 1.311
-     - 1.767
+     - 1.758
    * - Limit
      - at least 60
      - 120 to 300
@@ -578,7 +580,7 @@ Blocks:
    * - ss_bcs_cold
      - 0.9989
      - 0.62
-     - 115.6
+     - 175.1
      - 8.92
      - 2036
      - 1.801
@@ -587,7 +589,7 @@ Blocks:
    * - ss_bcs_hot
      - 0.9988
      - 0.73
-     - 40.6
+     - 71.2
      - 13.28
      - 2996
      - 1.802
@@ -596,7 +598,7 @@ Blocks:
    * - ff_hot_low
      - 0.9989
      - 0.83
-     - 6.30
+     - 11.4
      - 8.98
      - 2508
      - 1.802
@@ -605,7 +607,7 @@ Blocks:
    * - ff_hot_high
      - 0.9990
      - 1.43
-     - 6.30
+     - 11.4
      - 4.85
      - 1965
      - 1.802
@@ -614,7 +616,7 @@ Blocks:
    * - sf_cold_high
      - 0.9991
      - 1.30
-     - 39.5
+     - 59.5
      - 3.85
      - 1552
      - 1.965
@@ -623,7 +625,7 @@ Blocks:
    * - sf_hot_low
      - 0.9989
      - 0.81
-     - 21.6
+     - 38.0
      - 11.94
      - 2867
      - 1.966
@@ -632,7 +634,7 @@ Blocks:
    * - fs_cold_high
      - 0.9991
      - 1.25
-     - 9.29
+     - 14.2
      - 3.49
      - 1446
      - 1.965
@@ -641,7 +643,7 @@ Blocks:
    * - fs_hot_low
      - 0.9988
      - 0.75
-     - 8.74
+     - 15.6
      - 9.80
      - 2623
      - 1.966
@@ -650,7 +652,7 @@ Blocks:
    * - tt_wcs
      - 0.9990
      - 1.03
-     - 14.6
+     - 24.4
      - 5.88
      - 2010
      - 2.129
@@ -659,7 +661,7 @@ Blocks:
    * - tt_bcs
      - 0.9990
      - 1.03
-     - 14.6
+     - 24.4
      - 5.88
      - 2010
      - 1.802
@@ -668,7 +670,7 @@ Blocks:
    * - ss_cold_high
      - 0.9991
      - 1.22
-     - 115.6
+     - 175.1
      - 4.04
      - 1606
      - 2.129
@@ -677,7 +679,7 @@ Blocks:
    * - ss_cold_shifter
      - 0.9991
      - 1.22
-     - 115.6
+     - 175.1
      - 4.04
      - 1606
      - 2.129
@@ -686,7 +688,7 @@ Blocks:
    * - sf_cold_shifter
      - 0.9991
      - 1.30
-     - 39.5
+     - 59.5
      - 3.85
      - 1552
      - 1.965
@@ -715,7 +717,7 @@ ss_cold_shifter. The reset switch reaches 3.0 kOhm at ss_bcs_hot. The follower's
 smallest where the supply is lowest and the PMOS threshold is highest (0.62 V at ss_bcs_cold).
 
 No block failed at any crossing, and no row is missed apart from the read-noise stretch target,
-so no case is added as a row and no block was changed. An earlier run of the block testbenches
+so no case is added as a row. An earlier run of the block testbenches
 on the schematics, before the cores were drawn, gave the same verdict.
 
 What was not run

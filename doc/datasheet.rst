@@ -832,13 +832,13 @@ Crossing corners
 
 Thirteen corners that cross the locked ones (slow transistors against fast passives, fast and
 hot at low supply, vdd 3.6 V with vddd 1.08 V, and others) were run once with ``make crossings``,
-OTA and T-network extracted (doc/crossings.rst). No block failed there. The smallest phase
-margin is 67.5 degrees and the smallest overload output 322.8 mV, both at ss_bcs_cold. The
-high-gain CDS output spans 183.8 to 222.1 mV, and the CTIA output at the signal sample reaches at
-most 1.360 V, 0.24 V under the top of its window. The held reset sample of an overloaded frame
-stays between 1.53 and 1.82 V, and every level shifter flips, 4.21 ns at worst. At vdd 3.6 V the
-column takes 78.4 to 78.8 uW. The signal, linearity, dark and gain testbenches were not run at
-the crossings.
+OTA and T-network extracted (doc/crossings.rst), with the signal, linearity, dark and gain
+(20 mismatch samples) testbenches as well as the block testbenches. No block failed and every
+binding row holds there. The read-noise stretch target is missed at seven of them, worst at
+ss_bcs_hot (6.25 mV, SNR 28.7). The smallest phase margin is 67.4 degrees and the smallest
+overload output 332.7 mV, both at ss_bcs_cold. The high-gain CDS output under the sequencer spans 185.7 to 219.9 mV,
+the dark output stays under 1.93 mV and the worst dark under mismatch under 6.66 mV. At vdd
+3.6 V the crossings take 78.4 to 78.8 uW, under the 79.2 uW of ff_cold.
 
 Sequencer logic
 ~~~~~~~~~~~~~~~
