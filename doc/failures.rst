@@ -242,7 +242,8 @@ netlist's values and undoes every ``alter``: the signal testbench's transient, w
 alter repeated, ``signoff sim signoff/readout.toml signal --corner tt``, extracted). A deck now
 sources ``mim_alter.cmd`` again after every reset, and ``tests/test_decks.py`` checks that every
 deck with MIM units does both. A ``;`` in a ``shell`` line ends the command, so each step is a
-line of its own.
+line of its own. ``signoff sim ... --at temp=27`` names its run folder ``tt_temp_27.0``, so the
+convergence check takes each bench's only run folder rather than a name built from the text.
 
 Dark output when cold
 ---------------------
