@@ -37,7 +37,8 @@ An overloaded high-gain frame must never read as dark. The reset-sample switch i
 driven from vclamp, one replica switch threshold above two diodes, so hr can't follow the CTIA
 above about 1.5 to 1.8 V, and nothing loads hr while it holds. The switch gives more than half its
 channel charge to the CTIA side as it opens, so its dummy is 0.475 of it rather than a half,
-which keeps the dark output within 1 mV from -20 to 70 C.
+which keeps the extracted dark output under 2 mV from -20 to 70 C at every corner (dark and
+dark_cold rows of `signoff run signoff/readout.toml`).
 
 ## Layout
 
