@@ -7,16 +7,17 @@ XMP0 vbp vbp vdd vdd sg13_hv_pmos w=4u l=4u ng=1
 
 * fold sink bias
 XMP1 vbn vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 $ 0.5 uA
-XMN1 vbn vbn vss vss sg13_hv_nmos w=1u l=4u ng=1 $ the OTA sinks are 15 of these
+XMN1 vbn vbn vss vss sg13_hv_nmos w=1.15u l=16u ng=1 $ the OTA sinks are thirteen of these, 7.8 uA
 
 * nmos cascode bias
-* Strong inversion, so the fold nodes sit near 0.45 V: enough for the sinks, and out can still fall to 0.85 V.
+* Strong inversion, so the fold nodes sit at 0.51 to 0.62 V over the corners: 0.19 V or more
+* above the long sinks' vdsat, and out can still fall to 0.78 V.
 XMP2 vbnc vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1
-XMN2 vbnc vbnc vss vss sg13_hv_nmos w=1u l=35u ng=1
+XMN2 vbnc vbnc vss vss sg13_hv_nmos w=1u l=50u ng=1
 
 * pmos cascode bias
 * Leaves about 0.35 V across the mirror devices at every corner.
-XMN3 vbpc vbn vss vss sg13_hv_nmos w=1u l=4u ng=1
+XMN3 vbpc vbn vss vss sg13_hv_nmos w=1.15u l=16u ng=1 $ one sink unit, 0.5 uA
 XMP3 vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=10u ng=1
 
 * reset-sample gate cap

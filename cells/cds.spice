@@ -15,8 +15,11 @@ XMSS in ss hs vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ 9 kOhm up to 1.6 V at ss_co
 XMSS_DUMMY hs ss_b hs vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ half size
 XCS hs vss cap_cmim w=8.11u l=8.11u $ 100 fF, equal to Cr
 
-* Fixed load, with Cr and Cs it gives the CTIA about 1 pF
-XCL in vss cap_cmim w=23.04u l=23.04u $ 800 fF
+* Fixed load
+* With Cr and Cs the CTIA drives about 1.5 pF. The white noise goes as 1/CL, and the loop's pole
+* then lies further below 1/Ts, so the CDS passes less 1/f noise too. A larger load lengthens
+* the settle ramp past the window at slow transistors with bcs passives.
+XCL in vss cap_cmim w=29.4u l=29.4u $ 1.3 pF
 
 * Wire estimates
 CWIRE_IN in vss 5f

@@ -7,25 +7,34 @@ XM0 tail vbp vdd vdd sg13_hv_pmos w=48u l=4u ng=12 $ 12 uA, twelve copies of the
 * input pair
 * The hv pmos reaches only about 20 uS/uA here, so gm is 121 uS at 6 uA, not 170 uS.
 * 100 um2 each for 1/f noise, 0.20 pF of gate, own n-well on the tail.
-XM1 fold1 inp tail tail sg13_hv_pmos w=125u l=0.8u ng=10
-XM2 fold2 inn tail tail sg13_hv_pmos w=125u l=0.8u ng=10
+XM1 pair1 inp tail tail sg13_hv_pmos w=125u l=0.8u ng=10
+XM2 pair2 inn tail tail sg13_hv_pmos w=125u l=0.8u ng=10
 
 * pair dummies
 * End fingers of the two pair rows, gate and outer contact on tail so that they stay off.
-* Each shares its row's end drain, two on fold1 and two on fold2.
-XMD1 fold1 tail tail tail sg13_hv_pmos w=12.5u l=0.8u ng=1 $ one pair finger
-XMD2 fold1 tail tail tail sg13_hv_pmos w=12.5u l=0.8u ng=1
-XMD3 fold2 tail tail tail sg13_hv_pmos w=12.5u l=0.8u ng=1
-XMD4 fold2 tail tail tail sg13_hv_pmos w=12.5u l=0.8u ng=1
+* Each shares its row's end drain, two on pair1 and two on pair2.
+XMD1 pair1 tail tail tail sg13_hv_pmos w=12.5u l=0.8u ng=1 $ one pair finger
+XMD2 pair1 tail tail tail sg13_hv_pmos w=12.5u l=0.8u ng=1
+XMD3 pair2 tail tail tail sg13_hv_pmos w=12.5u l=0.8u ng=1
+XMD4 pair2 tail tail tail sg13_hv_pmos w=12.5u l=0.8u ng=1
+
+* pair cascodes
+* out moves fold2 by 0.4% of its swing, and through the pair's gate-drain overlap that motion
+* reached inn in parallel with the 2 fF Cfb. These devices hold the pair's drains, which now
+* move 0.0004% of out, and take the pair's drain capacitance off the fold nodes. Gate on vss,
+* so the drains sit one |Vgs| above ground (about 1.04 V at tt) and the pair keeps 0.45 V.
+XM11 fold1 vss pair1 tail sg13_hv_pmos w=10u l=1u ng=1 $ in the pair's well, the body effect lifts pair1 clear of fold1
+XM12 fold2 vss pair2 tail sg13_hv_pmos w=10u l=1u ng=1
 
 * folding current sinks
-* 8 uA each, so 2 uA flows in each cascode branch. With 1.5 uA the reset-phase margin was
-* 64.7 degrees at tt behind a 4 kOhm switch, against 67 now.
-XM3 fold1 vbn vss vss sg13_hv_nmos w=15u l=4u ng=2 $ fifteen bias units, long for low gm and noise
-XM4 fold2 vbn vss vss sg13_hv_nmos w=15u l=4u ng=2
+* 7.8 uA each, so 1.6 uA flows in each cascode branch. Four times the gate area of the first cut
+* at 0.6 of its gm takes their 1/f noise down about ten times. Vdsat is 0.34 V, and fold sits
+* 0.19 V above it at ff_cold.
+XM3 fold1 vbn vss vss sg13_hv_nmos w=15u l=16u ng=2 $ thirteen bias units
+XM4 fold2 vbn vss vss sg13_hv_nmos w=15u l=16u ng=2
 
 * nmos cascodes, each two units drawn A B B A with its partner
-XM5a mirror vbnc fold1 vss sg13_hv_nmos w=4u l=2u ng=1 $ 8 um in all, wide for gm at the fold pole, 2 um for 91 dB of gain
+XM5a mirror vbnc fold1 vss sg13_hv_nmos w=4u l=2u ng=1 $ 8 um in all; 4 um long gave 0.24% at fold2 but 63.6 degrees, 6 um 57 degrees
 XM5b mirror vbnc fold1 vss sg13_hv_nmos w=4u l=2u ng=1
 XM6a out vbnc fold2 vss sg13_hv_nmos w=4u l=2u ng=1
 XM6b out vbnc fold2 vss sg13_hv_nmos w=4u l=2u ng=1
