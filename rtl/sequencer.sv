@@ -23,7 +23,7 @@ module sequencer (
     } phase_t;
 
     localparam logic [7:0] RESET_CYCLES   = 8'd4;
-    localparam logic [7:0] RELEASE_CYCLES = 8'd3;
+    localparam logic [7:0] RELEASE_CYCLES = 8'd5;
     localparam logic [7:0] READ_CYCLES    = 8'd3;
 
     // Yosys would recode the register one-hot and drop the default branch, which leaves an
