@@ -324,3 +324,32 @@ clock, so rst_n reaches the two synchroniser flops alone. Other faults met:
 - Icarus ignores the specify blocks of the kit's cell models ("ifnone with an edge-sensitive path
   is not supported"), so the gate-level simulation has zero delay and the reset tree's skew is
   modelled by holding each reset net over an edge.
+
+Quieter CTIA
+------------
+
+The read-noise stretch row missed at 5.29 mV at tt. The figures of this section come from scratch
+runs of ``signoff sim signoff/readout.toml signal`` and ``stability`` at tt with every block as
+its schematic, unless they say otherwise, and from a scratch deck that printed how far fold2 and
+the pair's drains move against out over the 20 us integration. Three attempts led to the core
+that is now in cells/.
+
+- The load alone. Cl raised from 0.8 to 1.3 pF, with the settle at 45 cycles and five cycles of
+  gain release, brought the read noise to 4.37 mV at tt with the OTA and the T-network extracted.
+  The white parts fell as 1/CL, and the CDS weight passed less 1/f noise through the slower loop,
+  but the sinks still gave 8.4 mV2 of the 19.1 mV2, two thirds of it 1/f. The load stays.
+- Sinks with four times the area, drawn wider. The sinks at w 30 um and l 8 um read 5.21 mV,
+  worse than before. Their width had doubled while the vbn diode stayed one 1 um unit, so each
+  sink carried about 15 uA instead of 8. The sinks then kept their width of 15 um and took the
+  length, l 16 um, with a vbn diode of the same length. That read 3.83 mV, but each sink carried
+  9.0 uA and the fold nodes fell to 0.43 V against a vdsat of 0.36 V. The unit is now 1.15 um
+  wide (7.8 uA a sink, and the vbpc branch's sink is the same unit), and the vbnc diode went from
+  35 to 50 um long, which puts fold between 0.51 and 0.62 V over the corners.
+- Longer NMOS cascodes for R27. With the cascodes 4 um long, out moved fold2 by 0.24% of its
+  swing instead of 0.42%, but the reset-phase margin fell to 63.6 degrees at tt, and at 6 um to
+  57.3 degrees (0.165%), because the cascodes' own gate capacitance sets the fold pole. A shorter
+  mirror helps the margin only at the cost of its noise. The cascodes stay 2 um long, and the
+  input pair is cascoded instead: two hv PMOS devices with their gate on vss hold the pair's
+  drains, which now move 0.0004% of out, so the pair's gate-drain overlap no longer reaches inn
+  through fold2. The pair's drain capacitance leaves the fold nodes too, and the margin is 69.0
+  to 69.9 degrees at the four corners on the schematic.
