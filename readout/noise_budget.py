@@ -35,6 +35,7 @@ GROUPS = {
     "pmos_mirror": "OTA PMOS mirror",
     "nmos_cascodes": "OTA NMOS cascodes",
     "pmos_cascodes": "OTA PMOS cascodes",
+    "pair_cascodes": "OTA pair cascodes",
     "tail": "OTA tail source",
     "pair_dummies": "OTA pair dummies",
     "followers": "Source followers",
@@ -56,6 +57,7 @@ OTA_GATES = {
     "mirror": "pmos_mirror",
     "vbnc": "nmos_cascodes",
     "vbpc": "pmos_cascodes",
+    "vss": "pair_cascodes",
     "vbp": "tail",
     "tail": "pair_dummies",
 }

@@ -40,10 +40,12 @@ PAIR_MV = pole_mv(1.2e-6, 0.5e-6, 0.3e-6, 0.9e-6)
 PAIR_FLICKER_MV = pole_mv(0.5e-6, 0.3e-6)
 SINKS_MV = pole_mv(0.8e-6, 0.1e-6)
 MIRROR_MV = pole_mv(0.4e-6)
+PAIR_CASCODES_MV = pole_mv(0.6e-6, 0.35e-6)
+PAIR_CASCODES_FLICKER_MV = pole_mv(0.35e-6)
 RREF_MV = pole_mv(0.3e-6)
 BENCH_MV = pole_mv(0.3e-6, 0.01e-6)
-READ_MV = pole_mv(1.2e-6, 0.5e-6, 0.3e-6, 0.9e-6, 0.8e-6, 0.1e-6, 0.4e-6, 0.02e-6, 0.05e-6,
-                  0.2e-6, 0.01e-6, 0.3e-6, 0.01e-6)
+READ_MV = pole_mv(1.2e-6, 0.5e-6, 0.3e-6, 0.9e-6, 0.8e-6, 0.1e-6, 0.4e-6, 0.6e-6, 0.35e-6, 0.02e-6,
+                  0.05e-6, 0.2e-6, 0.01e-6, 0.3e-6, 0.01e-6)
 UV_PER_E = 1e3 * CDS_MV / (IPH * TS / Q)
 SHOT_PHOTO_MV = 1e-3 * UV_PER_E * math.sqrt(IPH * TS / Q)
 SHOT_DARK_MV = 1e-3 * UV_PER_E * math.sqrt(IDARK * TS / Q)
@@ -83,6 +85,13 @@ def test_groups_match_their_spectra(good):
     assert good["pmos_mirror_mv"] == pytest.approx(MIRROR_MV, rel=0.01)
     assert good["bench_rref_mv"] == pytest.approx(RREF_MV, rel=0.01)
     assert good["read_noise_mv"] == pytest.approx(READ_MV, rel=0.01)
+
+
+def test_pair_cascodes_have_their_own_group(good):
+    assert good["pair_cascodes_mv"] == pytest.approx(PAIR_CASCODES_MV, rel=0.01)
+    assert good["pair_cascodes_flicker_mv"] == pytest.approx(PAIR_CASCODES_FLICKER_MV, rel=0.01)
+    assert good["input_pair_mv"] == pytest.approx(PAIR_MV, rel=0.01)
+    assert good["folding_sinks_mv"] == pytest.approx(SINKS_MV, rel=0.01)
 
 
 def test_pair_and_sinks_are_not_swapped(good):
@@ -191,11 +200,12 @@ def test_generators_must_add_up_to_device_total():
 
 
 def test_device_names_map_to_groups():
-    gates = {"x1": "inn", "x2": "vbnc", "x3": "vbpc", "x4": "vbp", "x5": "out"}
+    gates = {"x1": "inn", "x2": "vbnc", "x3": "vbpc", "x4": "vbp", "x5": "out", "x6": "vss"}
     assert device_group("n.xch.xota.x1.nsg13_hv_pmos", gates) == "input_pair"
     assert device_group("n.xch.xota.x2.nsg13_hv_nmos", gates) == "nmos_cascodes"
     assert device_group("n.xch.xota.x3.nsg13_hv_pmos", gates) == "pmos_cascodes"
     assert device_group("n.xch.xota.x4.nsg13_hv_pmos", gates) == "tail"
+    assert device_group("n.xch.xota.x6.nsg13_hv_pmos", gates) == "pair_cascodes"
     assert device_group("n.xch.xcds.xmsr.nsg13_hv_nmos", gates) == "sampling_switches"
     assert device_group("r.xch.xcds.xcl.r1", gates) == "cds_capacitors"
     assert device_group("n.xch.xshift_sr.xpu.nsg13_hv_pmos", gates) == "level_shifters"
@@ -208,4 +218,4 @@ def test_device_names_map_to_groups():
 
 def test_netlist_gates_follow_continuations():
     gates = ota_gates(GOOD / "cells.spice")
-    assert gates == {"x1": "inp", "x4": "inn", "x2": "vbn", "x3": "mirror"}
+    assert gates == {"x1": "inp", "x4": "inn", "x2": "vbn", "x3": "mirror", "x6": "vss"}

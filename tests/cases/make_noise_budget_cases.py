@@ -23,6 +23,8 @@ GENERATORS = [
     ("n.xch.xota.x2.nsg13_hv_nmos", "_idid", 0.8e-6),
     ("n.xch.xota.x2.nsg13_hv_nmos", "_rgate", 0.1e-6),
     ("n.xch.xota.x3.nsg13_hv_pmos", "_idid", 0.4e-6),
+    ("n.xch.xota.x6.nsg13_hv_pmos", "_idid", 0.6e-6),
+    ("n.xch.xota.x6.nsg13_hv_pmos", "_flicker", 0.35e-6),
     ("n.xch.xcds.xmss.nsg13_hv_nmos", "_idid", 0.02e-6),
     ("n.xch.xfollow_s.xmfollow.nsg13_hv_pmos", "_idid", 0.05e-6),
     ("n.xch.xbias.xmp0.nsg13_hv_pmos", "_idid", 0.2e-6),
@@ -39,6 +41,7 @@ X4 fold2 inn tail tail sg13_hv_pmos w=12.5u
 + l=0.8u
 X2 fold1 vbn vss vss sg13_hv_nmos w=15u l=4u
 X3 top1 mirror vdd vdd sg13_hv_pmos w=16u l=2u
+X6 fold1 vss pair1 tail sg13_hv_pmos w=10u l=1u
 .ends ota
 """
 
