@@ -54,9 +54,9 @@ Vota_in_inn ota_in_inn 0 0.9 ac 1
 Vota_in_out ota_in_out 0 1.2
 
 * OTA output range and gain, as an inverting stage of gain 10 around vref
-* The 10 GOhm feedback loads out by 0.1 nS, which lowers the A0 read from this sweep by about 4%
-* and the model's high-gain output by under 0.1%. Larger resistors let the input pair's leakage
-* lift out by up to 1 V.
+* The 10 GOhm feedback loads out by 0.1 nS, which lowers the A0 read from this sweep by 13 to 24%
+* at tt, since A0 is near 2e5, but the model's high-gain output by under 0.1%. Larger resistors let
+* the input pair's leakage lift out by up to 1 V.
 Xota_swing vdd 0 vref ota_swing_inn ota_swing_out iref vbpc vbn vbnc ota
 Vota_swing ota_swing_src 0 0.9
 Rota_swing_in ota_swing_src ota_swing_inn 1g

@@ -15,12 +15,12 @@ Iref iref 0 1u
 Xbias vdd 0 iref vbpc vbn vbnc vclamp bias
 
 * Switch drives as in the channel, sr from vclamp and the others from vdd
-* rst opens at 1 us and gain at 4 us, three clock cycles apart as in a frame, then sr at 6 us
-* and ss at 8 us.
+* rst opens at 1 us and gain at 6 us, five clock cycles apart as in a frame, then sr at 8 us
+* and ss at 10 us.
 Vrst_a rst_a 0 pwl(0 {vddd} 1u {vddd} 1.002u 0)
-Vgain_a gain_a 0 pwl(0 {vddd} 4u {vddd} 4.002u 0)
-Vsr_a sr_a 0 pwl(0 {vddd} 6u {vddd} 6.002u 0)
-Vss_a ss_a 0 pwl(0 {vddd} 8u {vddd} 8.002u 0)
+Vgain_a gain_a 0 pwl(0 {vddd} 6u {vddd} 6.002u 0)
+Vsr_a sr_a 0 pwl(0 {vddd} 8u {vddd} 8.002u 0)
+Vss_a ss_a 0 pwl(0 {vddd} 10u {vddd} 10.002u 0)
 Xshift_rst vdd vddd 0 rst_a rst_h rst_hb level_shifter
 Xshift_gain vdd vddd 0 gain_a gain_h gain_hb level_shifter
 Xshift_sr vclamp vddd 0 sr_a sr_h sr_hb level_shifter
@@ -87,35 +87,35 @@ Rclamp clamp_src clamp_in 1k
 
 .control
 set num_threads=1
-tran 2n 10u
+tran 2n 12u
 meas tran release_in_closed_v find v(release_in) at=0.9u
-meas tran release_in_open_v find v(release_in) at=3.9u
-meas tran release_t_closed_v find v(xtn_release.t) at=3.9u
-meas tran release_t_open_v find v(xtn_release.t) at=5.9u
-meas tran sr_level_1_v find v(ped_1_in) at=5.9u
-meas tran sr_held_1_v find v(ped_1_hr) at=7.5u
-meas tran sr_level_2_v find v(ped_2_in) at=5.9u
-meas tran sr_held_2_v find v(ped_2_hr) at=7.5u
-meas tran sr_level_3_v find v(ped_3_in) at=5.9u
-meas tran sr_held_3_v find v(ped_3_hr) at=7.5u
-meas tran sr_level_4_v find v(ped_4_in) at=5.9u
-meas tran sr_held_4_v find v(ped_4_hr) at=7.5u
-meas tran sr_level_5_v find v(ped_5_in) at=5.9u
-meas tran sr_held_5_v find v(ped_5_hr) at=7.5u
-meas tran ss_level_1_v find v(ped_1_in) at=7.9u
-meas tran ss_held_1_v find v(ped_1_hs) at=9.5u
-meas tran ss_level_2_v find v(ped_2_in) at=7.9u
-meas tran ss_held_2_v find v(ped_2_hs) at=9.5u
-meas tran ss_level_3_v find v(ped_3_in) at=7.9u
-meas tran ss_held_3_v find v(ped_3_hs) at=9.5u
-meas tran ss_level_4_v find v(ped_4_in) at=7.9u
-meas tran ss_held_4_v find v(ped_4_hs) at=9.5u
-meas tran ss_level_5_v find v(ped_5_in) at=7.9u
-meas tran ss_held_5_v find v(ped_5_hs) at=9.5u
-meas tran kick_early_v find v(xkick.out) at=5.94u
-meas tran kick_before_v find v(xkick.out) at=5.98u
-meas tran kick_after_v find v(xkick.out) at=6.02u
-meas tran hr_max_v find v(clamp_hr) at=10u
-meas tran hs_max_v find v(clamp_hs) at=10u
+meas tran release_in_open_v find v(release_in) at=5.9u
+meas tran release_t_closed_v find v(xtn_release.t) at=5.9u
+meas tran release_t_open_v find v(xtn_release.t) at=7.9u
+meas tran sr_level_1_v find v(ped_1_in) at=7.9u
+meas tran sr_held_1_v find v(ped_1_hr) at=9.5u
+meas tran sr_level_2_v find v(ped_2_in) at=7.9u
+meas tran sr_held_2_v find v(ped_2_hr) at=9.5u
+meas tran sr_level_3_v find v(ped_3_in) at=7.9u
+meas tran sr_held_3_v find v(ped_3_hr) at=9.5u
+meas tran sr_level_4_v find v(ped_4_in) at=7.9u
+meas tran sr_held_4_v find v(ped_4_hr) at=9.5u
+meas tran sr_level_5_v find v(ped_5_in) at=7.9u
+meas tran sr_held_5_v find v(ped_5_hr) at=9.5u
+meas tran ss_level_1_v find v(ped_1_in) at=9.9u
+meas tran ss_held_1_v find v(ped_1_hs) at=11.5u
+meas tran ss_level_2_v find v(ped_2_in) at=9.9u
+meas tran ss_held_2_v find v(ped_2_hs) at=11.5u
+meas tran ss_level_3_v find v(ped_3_in) at=9.9u
+meas tran ss_held_3_v find v(ped_3_hs) at=11.5u
+meas tran ss_level_4_v find v(ped_4_in) at=9.9u
+meas tran ss_held_4_v find v(ped_4_hs) at=11.5u
+meas tran ss_level_5_v find v(ped_5_in) at=9.9u
+meas tran ss_held_5_v find v(ped_5_hs) at=11.5u
+meas tran kick_early_v find v(xkick.out) at=7.94u
+meas tran kick_before_v find v(xkick.out) at=7.98u
+meas tran kick_after_v find v(xkick.out) at=8.02u
+meas tran hr_max_v find v(clamp_hr) at=12u
+meas tran hs_max_v find v(clamp_hs) at=12u
 .endc
 .end
