@@ -378,14 +378,14 @@ frame starts on the 2.5 us edge. Each phase then runs for the cycles below.
      - 1
      - 0
    * - Gain release
-     - 3
+     - 5
      - 0
      - 1
      - 1
      - 1
      - 0
    * - Settle
-     - n_settle (30 high gain, 4 low gain)
+     - n_settle (45 high gain, 4 low gain)
      - 0
      - gain_low
      - 1
@@ -408,7 +408,7 @@ frame starts on the 2.5 us edge. Each phase then runs for the cycles below.
 
 A count of zero runs as one, so at least one clock cycle always separates the gain and sr edges
 and the sr and ss edges. Both sample edges come from the same clock, so Ts is exactly n_int
-cycles. A high-gain frame lasts 60 us and a low-gain frame 34 us. Read the CDS output 2 us into
+cycles. A high-gain frame lasts 77 us and a low-gain frame 36 us. Read the CDS output 2 us into
 the read phase, as every testbench here does.
 
 .. figure:: frame.png
