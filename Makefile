@@ -120,7 +120,7 @@ check: all test
 
 # Block checks at one corner
 design-checks: all
-	@for bench in check_tnetwork coupling check_cds check_follower sequencer_check; do \
+	@for bench in check_tnetwork coupling check_cds check_follower sequencer_check settling; do \
 	  signoff sim benches/design.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 

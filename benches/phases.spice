@@ -6,7 +6,7 @@
 * drives stay in high-gain integration with both samples tracking, for an operating point. With
 * sr_closed=1 the reset-sample switch stays closed through the frame, so Cr loads the CTIA to the end.
 .subckt phase_drive vddd vss rst gain sr ss valid
-+ params: t_frame=2.5u n_release=5 n_settle=45 n_int=20 gain_low=0 hold=0 sr_closed=0
++ params: t_frame=2.5u n_release=5 n_settle=40 n_int=20 gain_low=0 hold=0 sr_closed=0
 
 .param t_rst={t_frame+4u+1n}
 .param t_gain={t_frame+(4+n_release)*1u+1n}

@@ -1,7 +1,7 @@
 * Sequencer co-simulation driver
 
 .subckt sequencer_bench vddd vss rst_n gain_low rst gain sr ss valid
-+ params: n_int=20 n_settle_high=45 n_settle_low=4
++ params: n_int=20 n_settle_high=40 n_settle_low=4
 
 * Generate the 1 MHz clock, first rising edge at 0.5 us
 vclk clk vss pulse(0 {vddd} 499n 2n 2n 498n 1u)
