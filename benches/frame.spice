@@ -3,7 +3,7 @@ Readout channel frame sequence
 .include column.spice
 
 * 200 pA for a low-gain and an overloaded high-gain frame, then 20 pA
-Vlight light 0 pwl(0 200 97u 200 97.1u 20)
+Vlight light 0 pwl(0 200 111u 200 111.1u 20)
 Vgl gl_src 0 pwl(0 {vddd} 20u {vddd} 20.01u 0)
 
 * Kit MIM units with their series resistors raised, before any analysis
@@ -11,7 +11,7 @@ Vgl gl_src 0 pwl(0 {vddd} 20u {vddd} 20.01u 0)
 
 .control
 save v(outs) v(outr) v(valid) v(ss) v(xch.out) v(xch.hr) v(vdd_src) v(vddd_src) i(vdd) i(vddd)
-tran 20n 158u 0 50n uic
+tran 20n 182u 0 50n uic
 let cds = v(outs) - v(outr)
 
 * CDS outputs, 2 us into each read
@@ -30,8 +30,15 @@ let overload_mv = 1000*overload_v
 let high_gain_mv = 1000*high_gain_v
 print low_gain_mv overload_mv high_gain_mv
 
+* high-gain frame length, from one read to the next
+let frame_high_gain_us = 1e6*(t_read3 - t_read2)
+print frame_high_gain_us
+
 * CTIA output at the signal sample of the 20 pA frame
 meas tran ctia_signal_v find v(xch.out) at=$&t_ss3
+
+* held reset sample of the same frame, which must stay clear of the sr cap
+meas tran hr_signal_v find v(xch.hr) at=$&t_ss3
 
 * held reset sample of the overloaded frame, limited by the capped sr drive
 meas tran hr_overload_v find v(xch.hr) at=$&t_over

@@ -2,8 +2,8 @@ Readout channel low-gain linearity
 .include supplies.spice
 .include column.spice
 
-* six low-gain frames, 34 us each from 2.5 us, the current stepped during each reset phase
-Vlight light 0 pwl(0 20 37u 20 37.1u 76 71u 76 71.1u 132 105u 132 105.1u 188 139u 188 139.1u 244 173u 244 173.1u 300)
+* six low-gain frames, 36 us each from 2.5 us, the current stepped during each reset phase
+Vlight light 0 pwl(0 20 39u 20 39.1u 76 75u 76 75.1u 132 111u 132 111.1u 188 147u 188 147.1u 244 183u 244 183.1u 300)
 Vgl gl_src 0 {vddd}
 
 * Kit MIM units with their series resistors raised, before any analysis
@@ -11,7 +11,7 @@ Vgl gl_src 0 {vddd}
 
 .control
 save v(outs) v(outr) v(valid) v(light)
-tran 20n 207u 0 50n uic
+tran 20n 219u 0 50n uic
 let cds = v(outs) - v(outr)
 
 * CDS output and photocurrent, 2 us into each read

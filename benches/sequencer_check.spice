@@ -16,9 +16,9 @@ cweak vweak 0 1p
 
 * Release reset at 0.2 us, so that the first frame starts at 2.5 us, then one low-gain frame and
 * high-gain frames
-* gain_low moves in mid-frame at 20 us and 101 us, so neither frame may follow it
+* gain_low moves in mid-frame at 20 us and 115 us, so neither frame may follow it
 vrstn rst_n 0 pwl(0 0 0.2u 0 0.205u {vddd})
-vgainlow gain_low 0 pwl(0 {vddd} 20u {vddd} 20.005u 0 101u 0 101.005u {vddd})
+vgainlow gain_low 0 pwl(0 {vddd} 20u {vddd} 20.005u 0 115u 0 115.005u {vddd})
 
 xseq vddd 0 rst_n gain_low rst gain sr ss valid sequencer_bench
 
@@ -79,7 +79,7 @@ meas tran rst_rise3 when v(rst)=$&half rise=2 td=1u
 meas tran gain_fall2 when v(gain)=$&half fall=1
 meas tran gain_fall3 when v(gain)=$&half fall=2
 meas tran gain_rise3 when v(gain)=$&half rise=1 td=1u
-meas tran gain_min_frame1 min v(gain) from=3u to=36u
+meas tran gain_min_frame1 min v(gain) from=3u to=38u
 meas tran sr_fall1 when v(sr)=$&half fall=1
 meas tran sr_fall2 when v(sr)=$&half fall=2
 meas tran ss_fall1 when v(ss)=$&half fall=1
@@ -134,8 +134,8 @@ let rst_hi_rise_ns = rst_hi_rise * 1e9
 print rst_hi_rise_ns
 
 * Integrate the charge from the weak supply pin per transition
-meas tran q_weak_fall integ i(vi_sr) from=73.4u to=74.4u
-meas tran q_weak_rise integ i(vi_sr) from=36.4u to=37.4u
+meas tran q_weak_fall integ i(vi_sr) from=87.4u to=88.4u
+meas tran q_weak_rise integ i(vi_sr) from=38.4u to=39.4u
 meas tran vweak_min min v(vweak) from=10u to=130u
 meas tran vweak_max max v(vweak) from=10u to=130u
 let q_weak_fall_fc = abs(q_weak_fall) * 1e15
@@ -144,7 +144,7 @@ print q_weak_fall_fc q_weak_rise_fc
 
 * Find the worst static current over quiet windows, both states of every shifter
 let static_worst = 0
-foreach start 20e-6 34.6e-6 38e-6 50e-6 80e-6
+foreach start 20e-6 36.6e-6 39.5e-6 50e-6 95e-6
   let t_from = $start
   let t_to = $start + 1.5e-6
   foreach pin vi_rst vi_gain vi_sr vi_ss vi_vddd

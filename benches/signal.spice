@@ -53,7 +53,7 @@ reset
 source mim_alter.cmd
 option gmin=1e-12
 save v(outs) v(outr) v(valid) v(ss) v(sr) v(xch.hr)
-tran 20n 81u 0 50n
+tran 20n 74u 0 50n
 let cds = v(outs) - v(outr)
 meas tran t_read when v(valid)=0.5 rise=1
 meas tran t_sr when v(sr)=0.5 fall=1

@@ -23,7 +23,7 @@ Cload_s outs 0 1p
 save v(outs) v(outr) v(valid) v(sr) v(ss) v(xch.out)
 
 * run the frame as the sequencer does
-tran 20n 64u 0 50n
+tran 20n 74u 0 50n
 let cds = v(outs) - v(outr)
 meas tran t_read when v(valid)=0.5 rise=1
 meas tran t_sr when v(sr)=0.5 fall=1
@@ -46,7 +46,7 @@ alterparam sr_closed=1
 reset
 * raise the MIM series resistors again, since reset restores them
 source mim_alter.cmd
-tran 20n 64u 0 50n
+tran 20n 74u 0 50n
 meas tran t_ss_closed when v(ss)=0.5 fall=1
 meas tran out_before_closed find v(xch.out) at=$&tran1.t_before
 meas tran out_5us_closed find v(xch.out) at=$&tran1.t_5us

@@ -11,7 +11,7 @@ module tb_reset;
     logic       rst_n;
     logic       gain_low  = 1'b0;
     logic [7:0] n_int     = 8'd20;
-    logic [7:0] n_settle  = 8'd30;
+    logic [7:0] n_settle  = 8'd40;
     logic       rst, gain, sr, ss, valid;
 
     sequencer dut (
@@ -71,7 +71,7 @@ module tb_reset;
         // Release between edges and run three typical frames
         #250;
         rst_n = 1'b1;
-        check_cycles("frames after reset", 3 * 60);
+        check_cycles("frames after reset", 3 * 72);
 
         // Assert reset again in mid-frame, from 1 to 0
         #300;
@@ -80,7 +80,7 @@ module tb_reset;
         check_cycles("rst_n held in mid-frame", 2);
         #250;
         rst_n = 1'b1;
-        check_cycles("frames after the second reset", 2 * 60);
+        check_cycles("frames after the second reset", 2 * 72);
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

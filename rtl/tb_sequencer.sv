@@ -14,7 +14,7 @@ module tb_sequencer;
     logic       rst_n    = 1'b1;
     logic       gain_low = 1'b0;
     logic [7:0] n_int    = 8'd20;
-    logic [7:0] n_settle = 8'd30;
+    logic [7:0] n_settle = 8'd40;
     logic       rst, gain, sr, ss, valid;
     real        iph      = 0.0;
     real        outr, outs;
@@ -143,7 +143,7 @@ module tb_sequencer;
     endfunction
 
     function automatic int frame_cycles();
-        return release_cycles + 4 + 3 + effective(cur_n_settle) + effective(cur_n_int) + 3;
+        return release_cycles + 4 + 5 + effective(cur_n_settle) + effective(cur_n_int) + 3;
     endfunction
 
     // Check one frame against the phase table, run by run. After a release of rst_n the reset run
@@ -156,7 +156,7 @@ module tb_sequencer;
         g    = cur_gain_low;
         runs = 0;
         add_run("reset",        5'b11110,            release_cycles + 4);
-        add_run("gain release", 5'b01110,            3);
+        add_run("gain release", 5'b01110,            5);
         add_run("settle",       {1'b0, g, 3'b110},   effective(cur_n_settle));
         add_run("integrate",    {1'b0, g, 3'b010},   effective(cur_n_int));
         add_run("read",         {1'b0, g, 3'b001},   3);
@@ -295,7 +295,7 @@ module tb_sequencer;
     // frame after the one that frame() checks
     initial begin
         // Start with rst_n high so that asserting it is a negedge
-        plan(1'b0, 20, 30);
+        plan(1'b0, 20, 40);
         apply_plan();
         #100;
         rst_n = 1'b0;
@@ -305,20 +305,20 @@ module tb_sequencer;
 
         // Typical settings, high then low gain
         $display("typical frames");
-        plan(1'b0, 20, 30);
+        plan(1'b0, 20, 40);
         frame("first after reset", 20e-12, -1);
         plan(1'b1, 20, 4);
         frame("high gain", 20e-12, 12);
-        plan(1'b0, 20, 30);
+        plan(1'b0, 20, 40);
         frame("low gain", 20e-12, 5);
 
         // Integration count at its ends
         $display("n_int sweep");
-        plan(1'b0, 0, 30);
+        plan(1'b0, 0, 40);
         frame("typical", 0.0, -1);
-        plan(1'b0, 1, 30);
+        plan(1'b0, 1, 40);
         frame("n_int 0", 0.0, -1);
-        plan(1'b0, 255, 30);
+        plan(1'b0, 255, 40);
         frame("n_int 1", 0.0, -1);
         plan(1'b1, 0, 4);
         frame("n_int 255", 0.0, 100);
@@ -343,52 +343,52 @@ module tb_sequencer;
         frame("both 0", 0.0, -1);
         plan(1'b0, 255, 255);
         frame("both 1", 0.0, -1);
-        plan(1'b0, 20, 30);
+        plan(1'b0, 20, 40);
         frame("both 255", 0.0, -1);
 
         // Settings changed right after a frame start must wait for the next frame
         $display("settings changes");
         plan(1'b1, 7, 2);
         frame("change in the first cycle", 0.0, 0);
-        plan(1'b0, 20, 30);
+        plan(1'b0, 20, 40);
         frame("after a change in the first cycle", 0.0, 2);
 
         // rst_n in mid-frame, then a whole frame
         $display("rst_n in mid-frame");
-        plan(1'b0, 20, 30);
-        reset_in_frame("in integrate", 4 + 3 + 30 + 10, 300.0);
+        plan(1'b0, 20, 40);
+        reset_in_frame("in integrate", 4 + 5 + 40 + 10, 300.0);
         plan(1'b1, 20, 4);
         frame("after reset in integrate", 20e-12, -1);
         plan(1'b1, 20, 4);
-        reset_in_frame("in read, low gain", 4 + 3 + 4 + 20 + 1, 700.0);
-        plan(1'b0, 5, 30);
+        reset_in_frame("in read, low gain", 4 + 5 + 4 + 20 + 1, 700.0);
+        plan(1'b0, 5, 40);
         frame("after reset in read", 0.0, -1);
-        plan(1'b0, 20, 30);
+        plan(1'b0, 20, 40);
         reset_in_frame("in reset, with a new n_int", 2, 100.0);
-        plan(1'b0, 20, 30);
+        plan(1'b0, 20, 40);
         frame("after reset in reset", 0.0, -1);
-        plan(1'b0, 20, 30);
+        plan(1'b0, 20, 40);
         reset_in_frame("in gain release", 4 + 1, 400.0);
-        plan(1'b0, 20, 30);
+        plan(1'b0, 20, 40);
         reset_in_frame("in the synchroniser's latency", 0, 300.0);
-        plan(1'b0, 20, 30);
+        plan(1'b0, 20, 40);
         reset_in_frame("in the idle cycle", 1, 300.0);
-        plan(1'b0, 20, 30);
+        plan(1'b0, 20, 40);
         frame("after reset in the idle cycle", 0.0, -1);
         plan(1'b1, 20, 4);
-        reset_in_frame("in settle", 4 + 3 + 12, 600.0);
-        plan(1'b0, 20, 30);
+        reset_in_frame("in settle", 4 + 5 + 12, 600.0);
+        plan(1'b0, 20, 40);
         frame("after reset in settle, low gain", 0.0, -1);
 
         // CDS output of the model at the typical settings
         $display("channel model");
-        plan(1'b0, 20, 30);
+        plan(1'b0, 20, 40);
         frame("dark, high gain", 0.0, -1);
         hg_dark = cds;
-        plan(1'b0, 20, 30);
+        plan(1'b0, 20, 40);
         frame("10 pA, high gain", 10e-12, -1);
         hg_10 = cds;
-        plan(1'b0, 10, 30);
+        plan(1'b0, 10, 40);
         frame("20 pA, high gain", 20e-12, -1);
         hg_20 = cds;
         plan(1'b1, 20, 4);
@@ -397,7 +397,7 @@ module tb_sequencer;
         plan(1'b1, 20, 4);
         frame("dark, low gain", 0.0, -1);
         lg_dark = cds;
-        plan(1'b0, 20, 30);
+        plan(1'b0, 20, 40);
         frame("20 pA, low gain", 20e-12, -1);
         lg_20 = cds;
 

@@ -86,14 +86,14 @@ def test_testbench_catches_a_zero_count_that_is_not_raised_to_one(tmp_path):
     sequencer = edited_sequencer(tmp_path, "(n_int == 8'd0) ? 8'd1 : n_int", "n_int")
     count, log = run_testbench(tmp_path, sequencer)
     assert count > 0
-    assert "frame 'n_int 0' (gain_low 0, n_int 0, n_settle 30): integrate lasted 4 cycles, not 1" in log
+    assert "frame 'n_int 0' (gain_low 0, n_int 0, n_settle 40): integrate lasted 4 cycles, not 1" in log
 
 
 def test_testbench_catches_a_missing_synchroniser(tmp_path):
     sequencer = edited_sequencer(tmp_path, "assign core_rst_n = reset_sync[1];", "assign core_rst_n = rst_n;")
     count, log = run_testbench(tmp_path, sequencer)
     assert count > 0
-    assert "frame 'first after reset' (gain_low 0, n_int 20, n_settle 30): reset lasted 4 cycles, not 6" in log
+    assert "frame 'first after reset' (gain_low 0, n_int 20, n_settle 40): reset lasted 4 cycles, not 6" in log
 
 
 def test_testbench_catches_a_synchroniser_of_three_flops(tmp_path):
