@@ -378,14 +378,14 @@ frame starts on the 2.5 us edge. Each phase then runs for the cycles below.
      - 1
      - 0
    * - Gain release
-     - 3
+     - 5
      - 0
      - 1
      - 1
      - 1
      - 0
    * - Settle
-     - n_settle (30 high gain, 4 low gain)
+     - n_settle (40 high gain, 4 low gain)
      - 0
      - gain_low
      - 1
@@ -408,8 +408,101 @@ frame starts on the 2.5 us edge. Each phase then runs for the cycles below.
 
 A count of zero runs as one, so at least one clock cycle always separates the gain and sr edges
 and the sr and ss edges. Both sample edges come from the same clock, so Ts is exactly n_int
-cycles. A high-gain frame lasts 60 us and a low-gain frame 34 us. Read the CDS output 2 us into
+cycles. A high-gain frame lasts 72 us and a low-gain frame 36 us (frame_high_gain_us row, from
+the read phases of two high-gain frames in the frame testbench). Read the CDS output 2 us into
 the read phase, as every testbench here does.
+
+Gain release and settle counts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain release must last at least four low-gain time constants. Reset charge that is still on
+pd when gain opens moves onto the high-gain feedback and grows by Cf/Cfb at out. The settle count
+sets how far the high-gain loop has settled at the reset sample, and it also sets the level of both
+samples, because the photocurrent ramps out through the whole settle phase. At 20 pA the signal
+sample must stay under 1.6 V, the top of the CTIA window, and the reset sample must stay clear of
+the sr cap (1.5 to 1.8 V).
+
+``benches/settling.spice`` measures both time constants on one 20 pA high-gain frame. It samples
+out at four equal steps after the rst edge (1 us apart) and after the gain edge (10 us apart), and
+takes tau from the ratio of the second differences, which removes the ramp. The run stops with an
+error when no decay stands clear of the transient's tolerance. Run it with ``signoff sim
+benches/design.toml settling --corner tt --schematic``, or with benches/crossings.toml at a
+crossing corner. The CTIA levels come from the 20 pA frame of the frame testbench. Schematic
+figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 14 12 12
+
+   * - Corner
+     - Low-gain tau (us)
+     - Release (tau)
+     - High-gain tau (us)
+     - Settle (tau)
+     - Reset sample hr (V)
+     - Signal sample out (V)
+   * - tt
+     - 0.970
+     - 5.16
+     - 10.41
+     - 3.84
+     - 1.249
+     - 1.478
+   * - ss_cold
+     - 0.863
+     - 5.80
+     - 9.27
+     - 4.32
+     - 1.229
+     - 1.439
+   * - ss_hot
+     - 1.115
+     - 4.48
+     - 11.98
+     - 3.34
+     - 1.208
+     - 1.418
+   * - ff_cold
+     - 0.824
+     - 6.07
+     - 8.86
+     - 4.51
+     - 1.300
+     - 1.552
+   * - ss_bcs_cold
+     - 0.853
+     - 5.86
+     - 9.15
+     - 4.37
+     - 1.296
+     - 1.549
+   * - ss_bcs_hot
+     - 1.101
+     - 4.54
+     - 11.82
+     - 3.38
+     - 1.271
+     - 1.524
+   * - ff_hot_low
+     - 1.073
+     - 4.66
+     - 11.56
+     - 3.46
+     - 1.275
+     - 1.527
+
+The low-gain tau is longest at ss_hot of all the locked and crossing corners, so five cycles of
+release give at least 4.48 tau and leave at most 1.1% of the reset charge on pd. Four cycles
+would give 3.6 tau there. The sr cap is lowest at ff_hot_low (1.53 V), 0.26 V above that corner's
+reset sample.
+
+A settle count of 45 put the 20 pA signal sample at 1.614 V at ff_cold and 1.610 V at
+ss_bcs_cold, above the window, so the default is 40, which leaves 3.3 to 4.5 high-gain tau at the
+reset sample. The output per cycle at n_int 10 and 40 then lies within 1.40% of that at 20 cycles
+at every corner (nint_proportional row, at most 2%, from ``benches/nint.spice``) and within 1.43%
+at the crossings (sf_cold_shifter), against 1.47% with 45 cycles. The settling left at the reset
+sample partly offsets the lag that sr removes when it opens (see `Transfer and integration
+time`_), so the shorter settle reads closer to proportional.
 
 .. figure:: frame.png
    :width: 100%
@@ -846,7 +939,7 @@ Sequencer logic
 The sequencer's self-checking testbench (``rtl/tb_sequencer.sv``) runs it in Icarus around the
 channel model, with the typical parameters of ``model/params_tt.txt`` (made by ``make
 model-params`` from the model bench at tt). It checks every phase length and switch level for
-n_int and n_settle at 0, 1, 20, 30 and 255, fails if two switches open on one clock edge, and
+n_int and n_settle at 0, 1, 20, 40 and 255, fails if two switches open on one clock edge, and
 checks a gain change between frames, a settings change during reset, rst_n asserted in every
 phase and in the synchroniser's latency, and the model's CDS output against light, n_int and
 gain. The reset test (``rtl/tb_reset.sv``) drives rst_n from 1 and from X down to 0 with the

@@ -52,11 +52,13 @@ run is named.
      - One cycle of gain release is too short: the pedestal then grows to 2 to 3.4 q/Cf and
        pushes the signal sample past the top of the window.
      - medium
-     - Three cycles of gain release and 30 of settle in the sequencer, and a half-size dummy on
-       the reset switch.
-     - frame bench prints the CTIA output at the signal sample; the crossing ss_bcs_cold of
-       ``make crossings`` (slow transistors, bcs passives, 3.0 V) gives 1.360 V, 0.24 V under the
-       top of the window
+     - Five cycles of gain release and 40 of settle in the sequencer with the 1.3 pF load, and a
+       half-size dummy on the reset switch. The release is at least 4.48 low-gain tau at every
+       locked and crossing corner (ss_hot, 1.115 us, ``benches/settling.spice``). A settle of 45
+       put the signal sample above 1.6 V at ff_cold and ss_bcs_cold.
+     - frame bench prints the CTIA output and hr at the signal sample (1.552 V at ff_cold and
+       1.549 V at ss_bcs_cold on the schematic, ``signoff sim ... frame --schematic``);
+       nint_proportional row
    * - R5
      - The reset-phase phase margin sits at the 60 degree row with an 8 kOhm reset switch.
      - medium
