@@ -7,7 +7,7 @@ module tb_frame;
     logic rst_n = 1'b1;
     logic gain_low = 1'b0;
     logic [7:0] n_int = 8'd20;
-    logic [7:0] n_settle = 8'd45;
+    logic [7:0] n_settle = 8'd40;
     logic rst, gain, sr, ss, valid;
     real iph = 20e-12;
     real outr, outs;
@@ -54,7 +54,7 @@ module tb_frame;
             iph = iph_pa * 1e-12;
         if ($value$plusargs("gain_low=%d", value))
             gain_low = value[0];
-        n_settle = gain_low ? 8'd4 : 8'd45;
+        n_settle = gain_low ? 8'd4 : 8'd40;
         if ($value$plusargs("n_int=%d", value))
             n_int = value[7:0];
         if ($value$plusargs("n_settle=%d", value))

@@ -24,10 +24,10 @@ FRAMES = (("high", 20.0, 20), ("low_light", 5.0, 20), ("nint10", 20.0, 10), ("ni
 DARK_FRAME = ("dark", 0.0, 20)
 
 # Frame timing of the transistor deck, us: the first frame starts on the 2.5 us clock edge, after
-# reset, gain release and settle (4 + 5 + 45 cycles) and n_int cycles it reads 2 us into valid.
+# reset, gain release and settle (4 + 5 + 40 cycles) and n_int cycles it reads 2 us into valid.
 # The margin lets a frame that starts two cycles later still finish inside the transient.
 FRAME_START_US = 2.5
-FRAME_FIXED_CYCLES = 4 + 5 + 45
+FRAME_FIXED_CYCLES = 4 + 5 + 40
 READ_DELAY_US = 2.0
 END_MARGIN_US = 7.5
 

@@ -15,7 +15,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 # High gain from dark to overload, low gain over its range
 TRANSFER_PA = {0: [5.0 * k for k in range(41)], 1: [10.0 * k for k in range(31)]}
 
-# 5 pA keeps the longest integration (255 cycles, after the 45-cycle settle) under 1.85 V, inside
+# 5 pA keeps the longest integration (255 cycles, after the 40-cycle settle) under 1.85 V, inside
 # the output window at every corner, and the dark frames give each count's offset
 N_INT_PA = (0.0, 5.0)
 N_INT_COUNTS = (1, 2, 5, 10, 15, 20, 30, 40, 60, 80, 100, 128, 160, 200, 255)

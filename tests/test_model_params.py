@@ -252,9 +252,9 @@ def test_the_analysis_temperature_must_be_the_bench_s():
 
 
 def test_the_transient_leaves_its_margin_after_the_read():
-    # first frame from 2.5 us, 54 fixed cycles and n_int, read 2 us into valid, 7.5 us spare
-    assert model_bench.stop_time_us(20) == pytest.approx(86.0)
-    assert model_bench.stop_time_us(40) == pytest.approx(106.0)
+    # first frame from 2.5 us, 49 fixed cycles and n_int, read 2 us into valid, 7.5 us spare
+    assert model_bench.stop_time_us(20) == pytest.approx(81.0)
+    assert model_bench.stop_time_us(40) == pytest.approx(101.0)
 
 
 def test_a_tool_error_line_or_exit_fails(tmp_path):
@@ -292,9 +292,9 @@ LEVELS = {f"{switch}_level_{k}": level for switch in ("sr", "ss")
 BETA = 2e-15 / (1.3e-12 + 175e-15 + 2e-15)
 
 
-def a0_steps(low, high, above):
-    """An A0 table of low at and below 1.3 V and high from 1.4 V (above=True), or the other way round."""
-    return {f"a0_{k}": (high if (0.8 + 0.1 * (k - 1) > 1.35) == above else low) for k in range(1, 16)}
+def a0_steps(low, high, above, boundary=1.35):
+    """An A0 table of low below the boundary and high above it (above=True), or the other way round."""
+    return {f"a0_{k}": (high if (0.8 + 0.1 * (k - 1) > boundary) == above else low) for k in range(1, 16)}
 
 
 @pytest.fixture(scope="module")
@@ -330,13 +330,13 @@ def test_loop_gain_and_follower_scale_the_output(model_vvp, tmp_path):
 
 
 def test_a0_is_taken_at_the_output_level(model_vvp, tmp_path):
-    # At 20 pA the ideal channel holds hr at 1.355 V (5 mV of low-gain release, then 0.45 V of
-    # settle) and hs at 1.555 V. With A0*beta 40 from 1.4 V up, the ramp loses 2.5% over its last
-    # 155 mV only; with it at and below 1.3 V, the settle is slower but the CDS does not move.
-    print("A0 low above 1.35 V, then below it")
+    # At 20 pA the ideal channel holds hr at 1.305 V (5 mV of low-gain release, then 0.40 V of
+    # settle) and hs at 1.505 V. With A0*beta 40 from 1.4 V up, the ramp loses 2.5% over its last
+    # 105 mV only; with it at and below 1.2 V, the settle is slower but the CDS does not move.
+    print("A0 low above 1.35 V, then below 1.25 V")
     high_side = model_mv(model_vvp, tmp_path, a0_steps(1e12, 40 / BETA, above=True))
-    low_side = model_mv(model_vvp, tmp_path, a0_steps(1e12, 40 / BETA, above=False))
-    assert high_side == pytest.approx(45.0 + 155.0 / 1.025, abs=0.1)
+    low_side = model_mv(model_vvp, tmp_path, a0_steps(1e12, 40 / BETA, above=False, boundary=1.25))
+    assert high_side == pytest.approx(95.0 + 105.0 / 1.025, abs=0.1)
     assert low_side == pytest.approx(200.0, abs=0.02)
 
 
@@ -347,12 +347,12 @@ def test_pedestals_are_interpolated_at_the_held_level(model_vvp, tmp_path):
     ss = {"ss_pedestal_1": 4e-3, "ss_pedestal_2": 2e-3}
     assert model_mv(model_vvp, tmp_path, ss, ["+iph_pa=0"]) == pytest.approx(3.0, abs=0.01)
 
-    # 20 pA: hr at 1.355 V and hs at 1.555 V (5 mV of low-gain release first) take their own
+    # 20 pA: hr at 1.305 V and hs at 1.505 V (5 mV of low-gain release first) take their own
     # segments, whichever order the values come in
     points = {"sr_pedestal_3": 1e-3, "sr_pedestal_4": 3e-3, "ss_pedestal_3": 5e-3, "ss_pedestal_4": 2e-3}
-    assert model_mv(model_vvp, tmp_path, points) == pytest.approx(200.0 + 0.45 - 2.55, abs=0.02)
+    assert model_mv(model_vvp, tmp_path, points) == pytest.approx(200.0 + 0.95 - 2.05, abs=0.02)
     swapped = {"sr_pedestal_3": 3e-3, "sr_pedestal_4": 1e-3, "ss_pedestal_3": 2e-3, "ss_pedestal_4": 5e-3}
-    assert model_mv(model_vvp, tmp_path, swapped) == pytest.approx(200.0 + 1.125 - 1.45, abs=0.02)
+    assert model_mv(model_vvp, tmp_path, swapped) == pytest.approx(200.0 + 2.375 - 1.95, abs=0.02)
 
 
 def test_pedestals_enter_with_their_signs(model_vvp, tmp_path):
@@ -374,10 +374,10 @@ def test_the_lag_and_the_sr_step_add_to_the_output(model_vvp, tmp_path):
     without_sr_step = model_mv(model_vvp, tmp_path, {"gm": gm, "cr": 1e-18})
     assert lagging > without_sr_step
 
-    # The 10 mV/us ramp lags by 10 mV/us x tau, nearly settled over the 45 us settle, and sr takes
+    # The 10 mV/us ramp lags by 10 mV/us x tau, nearly settled over the 40 us settle, and sr takes
     # the lag down towards that of tau_held over the 20 us integration
     tau_held = (tracking - good["cr"]) / (beta * gm)
-    lag_sr = 10.0 * 8.0 * (1 - math.exp(-45 / 8.0))
+    lag_sr = 10.0 * 8.0 * (1 - math.exp(-40 / 8.0))
     lag_ss = 10.0 * tau_held * 1e6 + (lag_sr - 10.0 * tau_held * 1e6) * math.exp(-20e-6 / tau_held)
     assert lagging == pytest.approx(200.0 + lag_sr - lag_ss, abs=0.3)
     assert without_sr_step < 200.0
