@@ -4,7 +4,7 @@ Design review
 The plan of the channel was reviewed against the specification before design work, by working
 concrete cases through it by hand, and again after the first cut, before the cores were drawn
 (R11 to R18), and once more after sign-off, by running the channel as a designer would (R21 to
-R32). R10, R19 and R20 are the project's own, added with the parts that they guard. The table keeps each failing case, its fix and what covers it now. Figures come
+R32). The plan beyond the specification was reviewed before its first stage, and the quieter CTIA covers R25, R27, R28 and R36 of that review. R10, R19 and R20 are the project's own, added with the parts that they guard. The table keeps each failing case, its fix and what covers it now. Figures come
 from ``signoff run signoff/readout.toml`` with the OTA and the T-network extracted, unless another
 run is named.
 
@@ -234,13 +234,14 @@ run is named.
      - own rows dark_cold (at most 0.94 mV) and dark_mismatch_cold (at most 5.1 mV); the dark
        row (at most 1.9 mV) and dark_mismatch (6.1 mV)
    * - R25
-     - The read-noise stretch row misses by more than the pending list said: 6.23 mV at ss with
+     - The read-noise stretch row missed by more than the pending list said: 6.23 mV at ss with
        bcs passives at 70 C.
      - medium
-     - Not fixed here: the quieter CTIA of the plan's next stage. The datasheet's claim that CL
-       can't lower the 1/f part is withdrawn.
-     - read_noise row at every corner (5.29 mV at tt); the crossings' read noise
-       (doc/crossings.rst); signoff/pending quotes the worst crossing
+     - The quieter CTIA: Cl of 1.3 pF (the CTIA drives about 1.5 pF), folding sinks of four times
+       the area at 0.6 of the gm (w 15 um, l 16 um), and a settle and gain release sized for the
+       slower loop. The datasheet's claim that CL can't lower the 1/f part is withdrawn.
+     - read_noise row at every corner (3.14 to 3.69 mV, worst ff_cold) and the goal of at most
+       4.0 mV; the crossings' read noise (doc/crossings.rst)
    * - R26
      - The SNR's shot noise was the stationary .noise figure through the lagging loop (3.21 mV at
        tt) below the Poisson 3.96 mV, and the weighting had no 1/f test.
@@ -250,19 +251,25 @@ run is named.
      - snr row; ``tests/test_cds_noise.py`` with H = 1/(sC(1 + s tau)) and a band-limited 1/f
        spectrum against their closed forms; ``tests/test_signal.py``
    * - R27
-     - The CTIA gain depends on the input pair's gate-drain overlap through out moving fold2 by
+     - The CTIA gain depended on the input pair's gate-drain overlap through out moving fold2 by
        0.42% of its swing, so pre_layout=0 raised the high-gain output by 3.7%.
      - medium
-     - The datasheet says which pre_layout setting each figure uses. The higher NMOS cascode gain
-       that cuts this path belongs to the quieter CTIA.
-     - schematic and extracted columns side by side (datasheet results); open for the quieter
-       CTIA
+     - The input pair is cascoded by two hv PMOS devices with their gate on vss, so the pair's
+       drains move 0.0004% of out and the overlap no longer reaches inn. Longer NMOS cascodes cut
+       fold2's motion only to 0.24% (4 um) or 0.165% (6 um) at a margin of 63.6 or 57.3 degrees,
+       so they stay 2 um long (doc/failures.rst).
+     - 20 pA high-gain output at tt with the OTA extracted (208.127 mV, ``signoff sim
+       signoff/readout.toml signal --corner tt``) against the OTA schematic (208.132 mV,
+       ``signoff sim signoff/tnetwork.toml signal --corner tt``), both with the T-network
+       extracted: -0.002%
    * - R28
      - The OTA's A B B A rows put the A half on both end contacts (fold1's drain diffusion
-       5.10 um2 against fold2's 2.85), and the sinks, mirror and cascodes have no end dummies.
+       5.10 um2 against fold2's 2.85), and the sinks, mirror and cascodes had no end dummies.
      - low
-     - Not fixed here: the OTA is redrawn with end dummies for the quieter CTIA.
-     - open for the quieter CTIA
+     - Every matched row is drawn D A B D over D B A D with end dummies, so both halves share
+       drains alike: fold1 and fold2 5.70 um2 each, top1 and top2 6.08 um2 each.
+     - extracted OTA (``signoff extract signoff/ota.toml ota``): wiring on fold1 and fold2 15.25
+       and 14.97 fF, on top1 and top2 7.92 and 8.23 fF; doc/datasheet.rst
    * - R29
      - The T-network's picture showed 167 identical squares with overlapping pin labels.
      - low
@@ -289,3 +296,14 @@ run is named.
      - The datasheet gives those, each figure with its run. The undrawn blocks' area is not yet
        known (the rest of the column is drawn in a later stage).
      - doc/datasheet.rst
+   * - R36
+     - Twice the CL overfills the window: the longer settle ramp puts the 20 pA signal sample
+       near 1.7 V at ss with bcs passives, and three cycles of gain release leave 7 to 13% of the
+       reset charge.
+     - medium
+     - CL of about 1.5 times (Cl 1.3 pF), five cycles of gain release (at least 4.48 low-gain
+       tau at every corner) and a settle of 40, which keeps the signal sample under 1.6 V. A
+       settle of 45 put it above 1.6 V at ff_cold and ss_bcs_cold.
+     - frame bench's CTIA levels at the corners and crossings (doc/crossings.rst);
+       ``benches/settling.spice``; frame_high_gain_us (72 us) and nint_proportional (at most
+       1.48%) rows
