@@ -38,6 +38,7 @@ GROUPS = {
     "pair_cascodes": "OTA pair cascodes",
     "tail": "OTA tail source",
     "pair_dummies": "OTA pair dummies",
+    "end_dummies": "OTA end dummies",
     "followers": "Source followers",
     "sampling_switches": "Sampling switches",
     "cds_capacitors": "CDS capacitors",
@@ -57,7 +58,9 @@ OTA_GATES = {
     "mirror": "pmos_mirror",
     "vbnc": "nmos_cascodes",
     "vbpc": "pmos_cascodes",
-    "vss": "pair_cascodes",
+    ("vss", "pmos"): "pair_cascodes",
+    ("vss", "nmos"): "end_dummies",
+    "vdd": "end_dummies",
     "vbp": "tail",
     "tail": "pair_dummies",
 }
@@ -195,9 +198,11 @@ def device_group(device, gates):
         if len(path) < 3 or path[2] not in gates:
             raise BudgetError(f"OTA device {device!r} is not in the run's netlist")
         gate = gates[path[2]]
-        if gate not in OTA_GATES:
+        kind = "pmos" if parts[-1].endswith("pmos") else "nmos"
+        group = OTA_GATES.get((gate, kind), OTA_GATES.get(gate))
+        if group is None:
             raise BudgetError(f"OTA device {device!r} has its gate on {gate!r}, which no group takes")
-        return OTA_GATES[gate]
+        return group
     if block == "xcds":
         return "sampling_switches" if len(path) > 2 and path[2].startswith("xms") else "cds_capacitors"
     if block in CHANNEL_BLOCKS:

@@ -200,12 +200,14 @@ def test_generators_must_add_up_to_device_total():
 
 
 def test_device_names_map_to_groups():
-    gates = {"x1": "inn", "x2": "vbnc", "x3": "vbpc", "x4": "vbp", "x5": "out", "x6": "vss"}
+    gates = {"x1": "inn", "x2": "vbnc", "x3": "vbpc", "x4": "vbp", "x5": "out", "x6": "vss", "x7": "vdd"}
     assert device_group("n.xch.xota.x1.nsg13_hv_pmos", gates) == "input_pair"
     assert device_group("n.xch.xota.x2.nsg13_hv_nmos", gates) == "nmos_cascodes"
     assert device_group("n.xch.xota.x3.nsg13_hv_pmos", gates) == "pmos_cascodes"
     assert device_group("n.xch.xota.x4.nsg13_hv_pmos", gates) == "tail"
     assert device_group("n.xch.xota.x6.nsg13_hv_pmos", gates) == "pair_cascodes"
+    assert device_group("n.xch.xota.x6.nsg13_hv_nmos", gates) == "end_dummies"
+    assert device_group("n.xch.xota.x7.nsg13_hv_pmos", gates) == "end_dummies"
     assert device_group("n.xch.xcds.xmsr.nsg13_hv_nmos", gates) == "sampling_switches"
     assert device_group("r.xch.xcds.xcl.r1", gates) == "cds_capacitors"
     assert device_group("n.xch.xshift_sr.xpu.nsg13_hv_pmos", gates) == "level_shifters"
