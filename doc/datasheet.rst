@@ -24,7 +24,7 @@ by their gate net, so the extracted netlist with its renumbered devices is handl
 schematic. The detector's shot noise is taken as a Poisson count of q(Iph + Idark)Ts electrons
 through the conversion gain that the same bench's 20 pA transient measured. The stationary
 figure, 2q(Iph + Idark) through the simulated transimpedance from pd to outs with the CDS weight,
-is given below it. It reads about 20% lower because the loop's lag (tau near 6 us) filters the
+is given below it. It reads about 20% lower because the loop's lag (tau near 10 us) filters the
 last part of the integration out of the stationary picture, while a charge count over Ts is what
 the sensor sees.
 
@@ -46,35 +46,40 @@ SNR row. Figures are mV rms at the CDS output, extracted.
      - tt
      - ss_hot
    * - OTA input pair
-     - 2.88
-     - 2.01
-     - 3.51
-     - 3.45
+     - 2.35
+     - 1.81
+     - 2.97
+     - 2.87
    * - OTA folding sinks
-     - 2.09
-     - 2.76
-     - 3.46
-     - 3.51
+     - 1.27
+     - 0.70
+     - 1.45
+     - 1.43
    * - OTA PMOS mirror
-     - 1.40
-     - 0.82
-     - 1.62
-     - 1.59
+     - 1.02
+     - 0.58
+     - 1.18
+     - 1.10
    * - OTA tail source
-     - 0.15
-     - 0.077
-     - 0.17
-     - 0.16
+     - 0.11
+     - 0.065
+     - 0.13
+     - 0.12
+   * - OTA pair cascodes
+     - 0.018
+     - 0.035
+     - 0.039
+     - 0.038
    * - OTA NMOS cascodes
-     - 0.043
-     - 0.067
-     - 0.079
-     - 0.074
+     - 0.0090
+     - 0.0051
+     - 0.010
+     - 0.0064
    * - OTA PMOS cascodes
-     - 0.002
-     - 0.002
-     - 0.003
-     - 0.003
+     - 0.0017
+     - 0.0013
+     - 0.0021
+     - 0.0020
    * - Source followers (both)
      - 0.10
      - 0.013
@@ -82,102 +87,102 @@ SNR row. Figures are mV rms at the CDS output, extracted.
      - 0.11
    * - Sampling switches, in .noise
      - 0.020
-     - 0
+     - 2.4e-13
      - 0.020
-     - 0.025
+     - 0.026
    * - Bias
-     - 0.60
-     - 0.36
-     - 0.70
-     - 0.68
+     - 0.39
+     - 0.22
+     - 0.45
+     - 0.43
    * - T-network (open switches, MIM series resistance)
-     - 0.022
-     - 0
-     - 0.022
-     - 0.050
+     - 0.021
+     - 5.1e-20
+     - 0.021
+     - 0.047
    * - Level shifters
-     - 0.005
-     - 0
-     - 0.005
-     - 0.005
+     - 0.0040
+     - 6.8e-09
+     - 0.0040
+     - 0.0041
    * - Bench Rref, 1 kOhm from vref_src to vref
-     - 0.73
+     - 0.60
      - 0
-     - 0.73
-     - 0.67
+     - 0.60
+     - 0.53
    * - Bench Rref_out, 100 MOhm on iref
-     - 0.020
+     - 0.015
      - 0
-     - 0.020
-     - 0.020
-   * - **Read noise, circuit** (RSS of the above)
+     - 0.015
+     - 0.015
+   * - **Read noise, circuit**
      -
      -
-     - **5.29**
-     - **5.26**
+     - **3.59**
+     - **3.46**
    * - Channel alone, without Rref and Rref_out
      -
      -
-     - 5.24
-     - 5.22
+     - 3.54
+     - 3.42
    * - Read noise in electrons, through the measured conversion gain
      -
      -
-     - 65.6 e
-     - 70.3 e
+     - 43.2 e
+     - 45.0 e
    * - Conversion gain (uV/e), from the bench's 20 pA frame
      -
      -
-     - 80.5
-     - 74.9
+     - 83.1
+     - 76.8
    * - Photocurrent shot noise, 20 pA, Poisson
      -
      -
-     - 4.02
-     - 3.74
+     - 4.15
+     - 3.84
    * - Dark current shot noise, Poisson (1.4 fA at 27 C, 100 fA at 70 C)
      -
      -
      - 0.03
-     - 0.26
+     - 0.27
    * - **Total noise**
      -
      -
-     - **6.64**
-     - **6.46**
+     - **5.49**
+     - **5.17**
    * - CDS output of the same bench's 20 pA frame (mV)
      -
      -
-     - 201.1
-     - 187.0
-   * - **SNR** (estimate)
+     - 207.5
+     - 191.8
+   * - **SNR (estimate)**
      -
      -
-     - **30.3**
-     - **28.9**
+     - **37.8**
+     - **37.1**
    * - Shot noise of both currents, stationary, through the lagging loop
      -
      -
-     - 3.21
-     - 2.91
+     - 3.08
+     - 2.74
 
-The pair dummies, the CDS capacitors' series resistance, the supply resistors and the phase
-drive buffers each give less than 0.003 mV. The circuit read noise and the SNR equal the
-read_noise and snr rows of ``signoff run signoff/readout.toml`` (5.286 mV and 30.26 at tt,
-5.263 mV and 28.93 at ss_hot). With every block as its schematic the read noise is 5.57 mV at tt
+The pair and end dummies, the CDS capacitors' series resistance, the supply resistors and the
+phase drive buffers each give less than 0.003 mV. The circuit read noise and the SNR equal the
+read_noise and snr rows of ``signoff run signoff/readout.toml`` (3.590 mV and 37.80 at tt,
+3.458 mV and 37.08 at ss_hot). With every block as its schematic the read noise is 3.80 mV at tt
 (``signoff sim signoff/readout.toml signal --schematic``, in the schematic run of the results
 below).
 
-The OTA sets the read noise. Its white part (input pair, sinks and mirror) is 3.82 mV and its 1/f
-part 3.51 mV at tt. The folding sinks give more 1/f noise than the input pair, so the read noise
-misses the 5 mV stretch goal mainly through 1/f noise of the sinks (w 15 um, l 4 um each). The
-bias comes next. A scratch ``.noise`` run at out, not kept, shows the same 0.71 mV at the CTIA
-output, so it enters through the OTA. The reference diode XMP0 on vbp gives 0.59 mV of it, and
-the vbn and vbnc branches the rest. It is 0.70 mV at tt, extracted.
+The OTA sets the read noise. Its white part (input pair, sinks and mirror) is 2.87 mV and its 1/f
+part 2.02 mV at tt. The input pair now gives the most of both. The folding sinks (w 15 um, l 16
+um each) carry four times the gate area of the first cut at 0.6 of its gm, so their 1/f part fell
+from 2.76 to 0.70 mV, and the pair cascodes, whose sources see the pair's high output impedance,
+add only 0.04 mV. The bias comes next with 0.45 mV. It enters through the OTA, mostly from the
+reference diode XMP0 on vbp.
 
-The testbench's own reference adds 0.73 mV. Rref's 4 nV/rtHz reaches out with the high-gain
+The testbench's own reference adds 0.60 mV. Rref's 4 nV/rtHz reaches out with the high-gain
 noise gain of about 1/beta, and Cref (10 pF) filters it only above 16 MHz. A reference with lower
-impedance at the channel would bring the SNR at tt from 30.26 to 30.45. The 100 MOhm Rref_out on
+impedance at the channel would bring the SNR at tt from 37.8 to 38.0. The 100 MOhm Rref_out on
 iref adds 0.02 mV.
 
 The signs were checked at both corners. No generator of any sg13_hv device, including the
@@ -190,12 +195,13 @@ How the read noise scales
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The white part goes as ``sqrt(alpha k T / (beta CL))``. It falls by the square root of any rise
-of the feedback factor beta (about 1.3e-3 in high gain) or of the load CL (about 1.05 pF). The
+of the feedback factor beta (about 1.3e-3 in high gain) or of the load CL (about 1.5 pF). The
 1/f part is the OTA's input-referred 1/f voltage times the noise gain, but the loop's pole (about
-25 kHz) lies near 1/Ts, so the CDS weight meets the 1/f spectrum through the loop's roll-off, and
-a larger CL lowers the weighted 1/f part as well. Design review R25 reports a scratch run with Cl
-doubled at 3.97 mV at tt. A larger CL also lengthens the settle ramp and the low-gain tau, so it
-must come with the settle count and gain release that fit the window. The Poisson shot noise,
+16 kHz) lies near 1/Ts, so the CDS weight meets the 1/f spectrum through the loop's roll-off, and
+a larger CL lowers the weighted 1/f part as well. Raising Cl from 0.8 to 1.3 pF alone took the
+read noise from 5.29 to 4.37 mV at tt (doc/failures.rst). A larger CL also lengthens the settle
+ramp and the low-gain tau, so it must come with the settle count and gain release that fit the
+window (`Gain release and settle counts`_). The Poisson shot noise,
 ``sqrt(q I Ts)/Cfb``, depends on neither beta nor CL.
 
 Approximations
@@ -209,15 +215,15 @@ Approximations
      - Size
    * - Both samples track at the operating point, while the signal sample is taken with Cr
        already off the load, so tau = CL/(beta gm) has fallen by Cr/(beta gm).
-     - The same bench with sr open (a noiseless 1 Tohm path holds hr) reads 5.55 mV at tt and
-       5.54 mV at ss_hot. Only the signal sample sees that load, so the read noise lies between
-       5.29 and 5.55 mV. Taking each sample as half the variance gives 5.42 mV and an SNR of 29.8
-       at tt (28.4 at ss_hot).
+     - The same bench with sr open (a noiseless 1 Tohm path holds hr) reads 3.74 mV at tt and
+       3.61 mV at ss_hot. Only the signal sample sees that load, so the read noise lies between
+       3.59 and 3.74 mV. Taking each sample as half the variance gives 3.67 mV and an SNR of 37.5
+       at tt (36.7 at ss_hot).
    * - The switches' noise on Cr and Cs is filtered by the followers before outs, while a held
        sample keeps its full kT/C.
      - The switches give 0.020 mV in .noise. Sampled kT/C on both 100 fF holds is 0.29 mV at tt
        (0.31 mV at 70 C), and with it in place of the .noise figure the read noise rises from
-       5.286 to 5.294 mV.
+       3.590 to 3.602 mV.
    * - The noise at outs stands in for outs - outr. Above the loop bandwidth the weight's mean of
        2 counts the outs path twice in place of the outr path.
      - The follower and switch paths are equal, and together they give 0.1 mV. A scratch

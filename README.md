@@ -18,7 +18,7 @@ level shifters.
           vref ------(+)/                                         |
                        sr (gate capped at vclamp) -- hr, Cr 100f -- follower -- outr
                        ss ------------------------- hs, Cs 100f -- follower -- outs
-                       Cl 0.8 pF
+                       Cl 1.3 pF
  iref -> bias -> vbpc vbn vbnc vclamp
  sequencer (vddd) -> level shifters -> rst gain sr ss (vdd; sr from vclamp)
 ```
@@ -40,6 +40,15 @@ channel charge to the CTIA side as it opens, so its dummy is 0.475 of it rather 
 which keeps the extracted dark output under 2 mV from -20 to 70 C at every corner (dark and
 dark_cold rows of `signoff run signoff/readout.toml`).
 
+The OTA is a PMOS-input folded cascode sized for noise. Its input pair (100 um2 a side) is
+cascoded by two hv PMOS devices whose gate sits on vss, so the pair's drains stay still while out
+moves, and the pair's gate-drain overlap can't add to Cfb through fold2. The folding sinks are
+15 um wide and 16 um long, four times the gate area of the first cut at 0.6 of its gm, which
+cuts their 1/f noise about ten times. The CDS load Cl of 1.3 pF brings the CTIA's load to about
+1.5 pF, so both the white noise and the 1/f noise that the CDS passes through the slower loop
+fall. The larger load lengthens both loop time constants, so the sequencer releases the gain over
+five cycles and settles for 40 before the reset sample, and a high-gain frame takes 72 us.
+
 ## Layout
 
 The OTA and the T-network are drawn by short Magic scripts from the kit's device generators, and
@@ -51,7 +60,7 @@ signoff/tnetwork.toml`.
 
 | Core | Size | Content |
 |---|---|---|
-| OTA | 42.8 x 40.2 um | Input pair in two rows of twelve 12.5 um fingers (common centroid, a dummy at each row end, one n-well on tail); sinks, cascodes and mirror as A B B A pairs |
+| OTA | 74.7 x 48.6 um | Input pair in two rows of twelve 12.5 um fingers (common centroid, a dummy at each row end) with its two cascodes between the rows, in one n-well on tail; sinks, cascodes and mirror each in two rows D A B D over D B A D, with end dummies and drains shared alike |
 | T-network | 34.8 x 42.9 um | 11 x 11 core of MIM units in a ring of vss dummies 3.28 um out, Cf and C2 in rows centred on the array, reset and gain switches with half-size dummies at the south edge |
 
 ![OTA](doc/ota_layout.png) ![T-network](doc/tnetwork_layout.png)
@@ -70,7 +79,7 @@ The extracted figures come from `signoff run signoff/readout.toml` at the corner
 -20 C, bcs), with the OTA and the T-network extracted and the other blocks as schematics.
 signoff labels these rows "on the schematic" because those other blocks are schematics. The
 schematic figures come from `signoff sim signoff/readout.toml frame signal linearity dark gain
-stability --schematic`, on the same cells with every block as its schematic. The range over the
+stability nint --schematic`, on the same cells with every block as its schematic. The range over the
 corners is given, with the corner of the figure nearest its limit. SNR and noise are estimates
 from .noise, because ngspice has no periodic noise analysis, and the SNR counts the shot noise
 as Poisson through the measured conversion gain. The model column is the channel model
@@ -78,30 +87,37 @@ as Poisson through the measured conversion gain. The model column is the channel
 block simulations of the extracted cores at each corner, from the model rows of the same sign-off
 run. Every transient runs with the kit's MIM series resistors raised to 10 Ohm
 (benches/mim_series.spice), and `make convergence` shows the figures agree with gear and trap and
-with the resistor left out (doc/datasheet.rst).
+with the resistor left out (doc/datasheet.rst, a record made on the previous OTA and load and
+not re-run since).
 
 | Figure | Limit | Schematic | Extracted | Model | Nearest limit |
 |---|---|---|---|---|---|
-| CDS output, 20 pA over 20 us, high gain, under the sequencer, tt | 120 to 300 mV | 216.9 mV | 201.1 mV | 203.5 mV | tt |
-| The same at every corner | 120 to 300 mV | 199.0 to 236.6 mV | 185.5 to 218.1 mV | 187.2 to 220.6 mV | ss_cold |
-| Model against its bench's own transistor frame, signed, 20 pA | at most 5% | | | +0.97 to +1.25% | ss_hot |
-| The same at 5 pA, at n_int 10 and 40 (own rows) | at most 5% | | | +0.78 to +2.61% | ff_cold, 5 pA |
-| Model dark output at 70 C against the transistors (own row) | at most 1 mV | | | +0.13 to +0.34 mV | ff_cold |
-| CDS output, 20 pA, high gain (signal bench) | at least 120 mV | 198.9 to 236.5 mV | 185.4 to 218.1 mV | | ss_cold |
-| SNR at 20 pA (estimate) | at least 15 (stretch 22) | 29.4 to 32.4 | 28.9 to 32.0 | | ss_hot |
-| Read noise without shot noise (estimate) | stretch: at most 5 mV rms | 4.74 to 5.57 mV, missed | 4.52 to 5.29 mV, missed | | tt |
-| Read noise in electrons (estimate) | | | 60 to 70 e | | |
-| Conversion gain | | | 74.3 to 87.3 uV/e | | |
-| Low-gain INL, 20 to 300 pA | at most 1% FS | 0.017% FS | 0.010% FS | | ff_cold |
-| Dark CDS output at 70 C | at most 30 mV | 2.2 mV | 1.9 mV | | ff_cold |
-| Dark CDS output at -20 C (own row) | at most 5 mV | 0.99 mV | 0.94 mV | | ff_cold |
-| Gain sigma, 20 mismatch samples at 70 C | at most 2% | 0.34% | 0.29% | | tt |
-| Dark output under mismatch at 70 C, every sample | at most 30 mV | 6.1 mV | 6.1 mV | | tt |
-| Dark output under mismatch at -20 C, every sample (own row) | at most 30 mV | 4.8 mV | 5.1 mV | | tt |
-| Reset-phase phase margin | at least 60 deg | 68.5 to 69.7 deg | 68.6 to 69.6 deg | | ff_cold |
-| Supply power | at most 75 uW | 71.7 uW | 71.7 uW | | tt |
-| Overloaded high-gain frame at 200 pA | at least 250 mV | 335.6 mV | 337.2 mV | | ss_cold |
-| Held reset sample change over 20 us | at most 1 mV | 0.002 mV | 0.001 mV | | ff_cold at 70 C |
+| CDS output, 20 pA over 20 us, high gain, under the sequencer, tt | 120 to 300 mV | 229.5 mV | 207.5 mV | 209.6 mV | tt |
+| The same at every corner | 120 to 300 mV | 210.3 to 253.1 mV | 191.5 to 226.5 mV | 192.9 to 228.9 mV | ss_cold |
+| Model against its bench's own transistor frame, signed, 20 pA | at most 5% | | | +0.77 to +1.08% | ff_cold |
+| The same at 5 pA, at n_int 10 and 40 (own rows) | at most 5% | | | +0.65 to +1.92% | ff_cold, 5 pA |
+| Model dark output at 70 C against the transistors (own row) | at most 1 mV | | | +0.20 to +0.47 mV | ff_cold |
+| CDS output, 20 pA, high gain (signal bench) | at least 120 mV | 210.2 to 253.1 mV | 191.4 to 226.5 mV | | ss_cold |
+| SNR at 20 pA (estimate) | at least 15 (stretch 22) | 37.8 to 39.4 | 37.1 to 38.7 | | ss_hot |
+| Read noise without shot noise (estimate) | stretch: at most 5 mV rms (goal 4 mV) | 3.31 to 3.94 mV | 3.14 to 3.69 mV | | ff_cold |
+| Read noise in electrons (estimate) | | | 40.7 to 45.0 e | | |
+| Conversion gain | | | 76.7 to 90.7 uV/e | | |
+| Low-gain INL, 20 to 300 pA | at most 1% FS | 0.010% FS | 0.0094% FS | | ff_cold |
+| Dark CDS output at 70 C | at most 30 mV | 2.2 mV | 1.8 mV | | ff_cold |
+| Dark CDS output at -20 C (own row) | at most 5 mV | 0.89 mV | 1.09 mV | | ss_cold |
+| Gain sigma, 20 mismatch samples at 70 C | at most 2% | 0.30% | 0.42% | | tt |
+| Dark output under mismatch at 70 C, every sample | at most 30 mV | 6.9 mV | 4.8 mV | | tt |
+| Dark output under mismatch at -20 C, every sample (own row) | at most 30 mV | 5.5 mV | 4.6 mV | | tt |
+| Reset-phase phase margin | at least 60 deg | 68.3 to 69.2 deg | 68.3 to 69.1 deg | | ff_cold |
+| Supply power | at most 75 uW | 68.1 uW | 68.1 uW | | tt |
+| Overloaded high-gain frame at 200 pA | at least 250 mV | 326.9 mV | 327.8 mV | | ss_cold |
+| Held reset sample change over 20 us | at most 1 mV | 0.001 mV | 0.001 mV | | ff_cold at 70 C |
+| 20 pA output against n_int 10 and 40, per cycle (own row) | at most 2% | 0.84 to 1.40% | 0.89 to 1.48% | | ff_cold |
+| High-gain frame at the default counts (own row) | at most 90 us | 72 us | 72 us | | tt |
+
+signoff/readout.toml also sets two goals of its own, which `signoff run` judges beside the rows:
+the read noise at most 4.0 mV at every corner (3.69 mV at ff_cold) and the supply power at most
+71 uW at tt (68.1 uW), which leaves room for a column ADC's comparator within the 75 uW row.
 
 Each drawn core also has a configuration of kind analog, which runs the kit's DRC deck, LVS and
 its rows with only that core extracted. Both end SIGNOFF PASS (`signoff run signoff/ota.toml`,
@@ -109,31 +125,36 @@ its rows with only that core extracted. Both end SIGNOFF PASS (`signoff run sign
 
 | Configuration | Row | Limit | Extracted |
 |---|---|---|---|
-| signoff/ota.toml | Reset-phase phase margin | at least 60 deg | 68.1 to 69.2 deg (worst ff_cold) |
-| signoff/tnetwork.toml | CDS output, 20 pA, high gain | at least 120 mV | 181.5 to 212.3 mV (worst ss_cold) |
+| signoff/ota.toml | Reset-phase phase margin | at least 60 deg | 67.9 to 68.7 deg (worst ff_cold) |
+| signoff/tnetwork.toml | CDS output, 20 pA, high gain | at least 120 mV | 191.4 to 226.5 mV (worst ss_cold) |
 | signoff/tnetwork.toml | Direct in-to-out capacitance (project row) | at most 0.1 fF | 0.0528 fF |
 
 The mismatch rows run on the extracted T-network, whose units stay separate instances with a
 draw each, so the extracted gain sigma is not inflated by merged devices. Thirteen crossing
 corners were run once outside CI with both cores extracted (`make crossings`, doc/crossings.rst).
-At vdd 3.6 V the column takes up to 79.2 uW (ff_cold), which the specification's typical power
+At vdd 3.6 V the column takes up to 76.1 uW (ff_cold), which the specification's typical power
 row does not judge.
+
+The OTA's layout does not move the gain. With the T-network extracted in both runs, the 20 pA
+high-gain output at tt is 208.127 mV with the OTA extracted (`signoff sim signoff/readout.toml
+signal --corner tt`) and 208.132 mV with its schematic (`signoff sim signoff/tnetwork.toml signal
+--corner tt`), so the two differ by 0.002%, against 2.6% before the pair was cascoded.
 
 The sequencer passes its self-checking Icarus bench around the channel model with no failure and
 its reset test with no unknown output. A two-flop synchroniser releases its reset, so the first
 frame starts on the third rising clock edge after rst_n rises, and a count of zero runs as one.
-Through the kit's stock OpenROAD flow (`make flow`, which runs flow/run.sh) it takes 271 cells and
-4,124 um2 in an 80 x 80 um core, is routed with no violation, and has a hold slack of 0.27 ns at
-the slow corner and 0.10 ns at the fast corner with a 5% derate (setup slack 6.67 and 7.35 ns on
+Through the kit's stock OpenROAD flow (`make flow`, which runs flow/run.sh) it takes 255 cells and
+4,022.5 um2 in an 80 x 80 um core, is routed with no violation, and has a hold slack of 0.29 ns at
+the slow corner and 0.11 ns at the fast corner with a 5% derate (setup slack 6.90 and 7.44 ns on
 a 10 ns clock). The flow bench then simulates the routed netlist under the sequencer's testbench,
 with a clean reset release and with each net of the rst_n tree held over the first clock edge,
 with no failure. These figures come from `signoff run signoff/readout.toml`.
 signoff/readout.toml, signoff/ota.toml and signoff/tnetwork.toml all end SIGNOFF PASS, and
 `.ci/run` took 6 min 21 s on a clean clone on 8 cores. Five planted faults are caught in those runs
-(faults of readout.toml and tnetwork.toml): the long reset switch (phase margin 40.0 degrees at
+(faults of readout.toml and tnetwork.toml): the long reset switch (phase margin 39.6 degrees at
 ss_hot), a C2 unit moved beside Cf in the layout (0.535 fF from in to out), a CDS sample capacitor
-drawn with its sides ten times too long (high-gain CDS output 64.1 mV at ss_hot), sequencer
-settings latched through reset (7 failures) and a sequencer without its reset synchroniser (417
+drawn with its sides ten times too long (high-gain CDS output 81.8 mV at ss_hot), sequencer
+settings latched through reset (7 failures) and a sequencer without its reset synchroniser (597
 gate-level failures). doc/datasheet.rst begins from the noise budget and gives every figure
 corner by corner.
 
