@@ -21,6 +21,16 @@ proc place {cell x y} {
     getcell $cell
 }
 
+# Fill two rows of four unit copies, the generated first unit at x y
+proc place_rows {cell x y pitch row_pitch} {
+    foreach row {0 1} {
+        foreach i {0 1 2 3} {
+            if {$row == 0 && $i == 0} { continue }
+            place $cell [expr {$x + $pitch * $i}] [expr {$y + $row_pitch * $row}]
+        }
+    }
+}
+
 # Paint one rectangle
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -117,23 +127,13 @@ device sg13_hv_pmos {w 4 l 4 nf 6 m 2 guard 1 conn_gates 1 viasrc 80 viadrn 80} 
 # Place the NMOS cascodes, four units a row, D A B D over D B A D
 set ncas_x 45.2
 set ncas [device sg13_hv_nmos {w 4 l 2 nf 1 guard 1} $ncas_x $pair_y]
-foreach row {0 1} {
-    foreach i {0 1 2 3} {
-        if {$row == 0 && $i == 0} { continue }
-        place $ncas [expr {$ncas_x + 3.4 * $i}] [expr {$pair_y + 5.18 * $row}]
-    }
-}
+place_rows $ncas $ncas_x $pair_y 3.4 5.18
 
 # Place the PMOS cascodes above them on the same axis, D B A D over D A B D
 set pcas_x 47.0
 set pcas_y 33.6
 set pcas [device sg13_hv_pmos {w 3 l 1 nf 1 guard 1} $pcas_x $pcas_y]
-foreach row {0 1} {
-    foreach i {0 1 2 3} {
-        if {$row == 0 && $i == 0} { continue }
-        place $pcas [expr {$pcas_x + 2.4 * $i}] [expr {$pcas_y + 4.18 * $row}]
-    }
-}
+place_rows $pcas $pcas_x $pcas_y 2.4 4.18
 
 # Place the PMOS mirror, two rows D A B D over D B A D
 set mirror_x 60.6
