@@ -199,12 +199,13 @@ the stability and frame testbenches.
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` with the OTA and the T-network
-extracted (Cf 10, C2 10 and C1 101 units of 1.15 um) and the other blocks as schematics. Every
-deck raised the MIM series resistors to 10 Ohm, also after each reset of the signal testbench.
-All 390 runs (260 of them mismatch samples) finished without an ngspice error, and the run took
-906 s on six cores (``make crossings CROSSING_JOBS=6``). The sample switches are those of the
-signed-off CDS, the 2u reset-sample switch with its 0.95u dummy.
+Every figure below comes from one run of ``make crossings`` on the quieter CTIA (the OTA with its
+cascoded input pair and long folding sinks, Cl of 1.3 pF, five cycles of gain release and a
+settle of 40), with the OTA and the T-network extracted (Cf 10, C2 10 and C1 101 units of
+1.15 um) and the other blocks as schematics. Every deck raised the MIM series resistors to 10
+Ohm, also after each reset of the signal testbench. All 442 runs (260 of them mismatch samples),
+including the settling and nint testbenches, finished without an ngspice error, and the run took
+1,198 s on six cores (``make crossings CROSSING_JOBS=6``).
 
 Specification rows:
 
@@ -218,83 +219,83 @@ Specification rows:
      - INL (% FS)
      - Phase margin (deg)
    * - ss_bcs_cold
-     - 5.35
-     - 31.6
-     - 217.8
-     - 0.0103
+     - 3.76
+     - 38.4
+     - 226.2
+     - 0.0094
      - 67.4
    * - ss_bcs_hot
-     - 6.25
-     - 28.7
-     - 219.8
-     - 0.0133
-     - 68.3
+     - 4.14
+     - 36.9
+     - 226.8
+     - 0.0097
+     - 67.2
    * - ff_hot_low
-     - 6.12
-     - 29.1
-     - 219.7
-     - 0.0117
-     - 69.0
+     - 4.08
+     - 37.1
+     - 226.9
+     - 0.0109
+     - 67.8
    * - ff_hot_high
-     - 6.12
-     - 29.1
-     - 219.7
-     - 0.0104
-     - 69.7
+     - 4.08
+     - 37.1
+     - 227.0
+     - 0.0091
+     - 68.5
    * - sf_cold_high
-     - 4.82
-     - 32.0
-     - 200.6
-     - 0.0093
-     - 68.7
+     - 3.37
+     - 38.8
+     - 207.7
+     - 0.0083
+     - 68.8
    * - sf_hot_low
-     - 5.63
-     - 29.1
-     - 202.0
-     - 0.0105
-     - 69.0
+     - 3.72
+     - 37.2
+     - 208.0
+     - 0.0098
+     - 68.1
    * - fs_cold_high
-     - 4.87
-     - 31.8
-     - 200.7
+     - 3.42
+     - 38.6
+     - 207.7
      - 0.0084
      - 69.4
    * - fs_hot_low
-     - 5.67
-     - 29.0
-     - 202.1
-     - 0.0100
-     - 69.7
-   * - tt_wcs
-     - 4.87
-     - 30.3
-     - 186.1
-     - 0.0077
-     - 70.1
-   * - tt_bcs
-     - 5.78
-     - 30.2
-     - 218.6
-     - 0.0098
+     - 3.76
+     - 37.0
+     - 207.9
+     - 0.0102
      - 68.8
+   * - tt_wcs
+     - 3.30
+     - 37.9
+     - 191.5
+     - 0.0074
+     - 69.8
+   * - tt_bcs
+     - 3.94
+     - 37.7
+     - 226.3
+     - 0.0082
+     - 68.1
    * - ss_cold_high
-     - 4.52
-     - 31.7
-     - 185.8
-     - 0.0071
-     - 69.5
+     - 3.15
+     - 38.6
+     - 191.7
+     - 0.0082
+     - 69.8
    * - ss_cold_shifter
-     - 4.52
-     - 31.7
-     - 185.7
-     - 0.0106
-     - 69.5
+     - 3.15
+     - 38.6
+     - 191.7
+     - 0.0114
+     - 69.8
    * - sf_cold_shifter
-     - 4.82
-     - 32.0
-     - 200.7
-     - 0.0123
-     - 68.7
+     - 3.37
+     - 38.8
+     - 207.8
+     - 0.0130
+     - 68.8
    * - Limit
      - at most 5
      - at least 15
@@ -304,11 +305,10 @@ Specification rows:
 
 The read noise, SNR, CDS output and INL come from the signal and linearity testbenches. The read
 noise and the SNR are estimates from .noise, as at the locked corners, and the SNR counts the shot
-noise as Poisson through the measured conversion gain. The read noise meets its 5 mV stretch
-target at six of the thirteen crossings, all of them at -20 C or with wcs passives. It rises with
-the bcs passives (5.78 mV at tt_bcs against 4.87 mV at tt_wcs) and with temperature, and is worst
-at ss_bcs_hot (6.25 mV) and at ff at 70 C (6.12 mV at ff_hot_low and ff_hot_high). The SNR stays
-at 28.7 or more, and every other row of this table is met with margin.
+noise as Poisson through the measured conversion gain. The read noise is at most 4.14 mV
+(ss_bcs_hot), under the 5 mV stretch target at every crossing. It rises with the bcs passives
+(3.94 mV at tt_bcs against 3.30 mV at tt_wcs) and with temperature. The SNR stays at 36.9 or more,
+and the phase margin at 67.2 degrees or more, above the 65 degrees that the quieter CTIA aims at.
 
 .. list-table::
    :header-rows: 1
@@ -322,109 +322,109 @@ at 28.7 or more, and every other row of this table is met with margin.
      - High-gain frame (mV)
      - Power (uW)
    * - ss_bcs_cold
-     - 1.25
-     - 0.286
-     - 6.66
-     - 179.3
-     - 332.7
-     - 217.9
-     - 64.7
+     - 1.60
+     - 0.423
+     - 6.41
+     - 180.0
+     - 324.7
+     - 226.2
+     - 62.3
    * - ss_bcs_hot
-     - 1.10
-     - 0.284
-     - 5.76
-     - 180.5
-     - 506.5
-     - 219.8
-     - 64.5
+     - 0.85
+     - 0.413
+     - 4.28
+     - 181.2
+     - 496.5
+     - 226.9
+     - 60.7
    * - ff_hot_low
-     - 1.78
-     - 0.292
-     - 6.27
-     - 180.9
-     - 838.8
-     - 219.7
-     - 65.0
+     - 1.64
+     - 0.415
+     - 5.07
+     - 181.6
+     - 829.1
+     - 226.9
+     - 61.0
    * - ff_hot_high
-     - 1.93
-     - 0.292
-     - 6.38
-     - 181.0
-     - 1386.6
-     - 219.7
-     - 78.7
+     - 1.78
+     - 0.415
+     - 5.17
+     - 181.7
+     - 1375.1
+     - 226.9
+     - 73.9
    * - sf_cold_high
-     - 0.53
-     - 0.292
-     - 5.16
-     - 165.9
-     - 967.1
-     - 200.7
-     - 78.8
+     - 0.35
+     - 0.421
+     - 4.49
+     - 166.5
+     - 956.0
+     - 207.7
+     - 75.9
    * - sf_hot_low
-     - 1.32
-     - 0.286
-     - 5.93
-     - 166.0
-     - 605.1
-     - 202.0
-     - 64.8
+     - 1.13
+     - 0.417
+     - 4.57
+     - 166.6
+     - 595.6
+     - 208.0
+     - 61.0
    * - fs_cold_high
-     - 0.71
-     - 0.293
-     - 5.28
-     - 166.0
-     - 1119.5
-     - 200.8
-     - 78.7
+     - 0.57
+     - 0.420
+     - 4.32
+     - 166.6
+     - 1106.7
+     - 207.7
+     - 75.7
    * - fs_hot_low
-     - 1.49
-     - 0.290
-     - 6.03
-     - 166.1
-     - 735.6
-     - 202.1
-     - 64.7
+     - 1.33
+     - 0.415
+     - 4.77
+     - 166.7
+     - 724.3
+     - 207.9
+     - 60.7
    * - tt_wcs
-     - 0.50
-     - 0.292
-     - 5.08
-     - 153.4
-     - 860.2
-     - 186.1
-     - 71.7
+     - 0.32
+     - 0.421
+     - 4.52
+     - 153.9
+     - 848.5
+     - 191.5
+     - 68.1
    * - tt_bcs
-     - 0.62
-     - 0.290
-     - 5.22
-     - 180.8
-     - 854.6
-     - 218.7
-     - 71.7
+     - 0.40
+     - 0.415
+     - 4.46
+     - 181.5
+     - 844.8
+     - 226.3
+     - 68.1
    * - ss_cold_high
-     - 0.26
-     - 0.291
-     - 5.20
-     - 153.2
-     - 879.6
-     - 185.8
-     - 78.4
+     - 0.06
+     - 0.424
+     - 4.76
+     - 153.7
+     - 866.3
+     - 191.7
+     - 75.5
    * - ss_cold_shifter
-     - 0.05
-     - 0.289
-     - 5.25
-     - 152.9
-     - 879.7
-     - 185.7
-     - 78.4
+     - 0.19
+     - 0.435
+     - 5.03
+     - 153.5
+     - 866.3
+     - 191.7
+     - 75.5
    * - sf_cold_shifter
-     - 0.59
-     - 0.288
-     - 5.24
-     - 165.8
-     - 967.2
-     - 200.7
-     - 78.8
+     - 0.39
+     - 0.433
+     - 4.45
+     - 166.5
+     - 956.1
+     - 207.8
+     - 75.9
    * - Limit
      - at most 30
      - at most 2
@@ -435,16 +435,16 @@ at 28.7 or more, and every other row of this table is met with margin.
      - at most 75
 
 The dark and gain testbenches run at each crossing's own temperature, unlike the locked rows,
-which move every corner to 70 C. The dark output is at most 1.93 mV (ff_hot_high), and the worst
-of the 20 mismatch samples 6.66 mV (ss_bcs_cold), both far under the 30 mV limit. The gain sigma
-is 0.28 to 0.30% everywhere. The power limit applies at the typical corner alone, so the 78.8 uW
-at 3.6 V judges nothing.
+which move every corner to 70 C. The dark output is at most 1.78 mV (ff_hot_high), and the worst
+of the 20 mismatch samples 6.41 mV (ss_bcs_cold), both far under the 30 mV limit. The gain sigma
+is 0.41 to 0.44% everywhere. The power limit applies at the typical corner alone, so the 75.9 uW
+at 3.6 V (sf_cold_high and sf_cold_shifter) judges nothing.
 
 Channel and OTA loop:
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 12 14 13 12 15 14
+   :widths: 18 11 12 11 10 13 12 13
 
    * - Corner
      - Phase margin (deg)
@@ -452,115 +452,128 @@ Channel and OTA loop:
      - Overload (mV)
      - Power (uW)
      - CTIA at signal sample (V)
+     - hr at reset sample (V)
      - hr, overload (V)
    * - ss_bcs_cold
      - 67.4
-     - 217.9
-     - 332.7
-     - 64.7
-     - 1.355
-     - 1.808
+     - 226.2
+     - 324.7
+     - 62.3
+     - 1.459
+     - 1.233
+     - 1.820
    * - ss_bcs_hot
-     - 68.3
-     - 219.8
-     - 506.5
-     - 64.5
-     - 1.341
-     - 1.718
+     - 67.2
+     - 226.8
+     - 496.5
+     - 60.7
+     - 1.438
+     - 1.211
+     - 1.734
    * - ff_hot_low
-     - 69.0
-     - 219.7
-     - 838.8
-     - 65.0
-     - 1.345
-     - 1.514
+     - 67.8
+     - 226.9
+     - 829.1
+     - 61.0
+     - 1.441
+     - 1.214
+     - 1.528
    * - ff_hot_high
-     - 69.7
-     - 219.7
-     - 1386.6
-     - 78.7
-     - 1.340
-     - 1.518
+     - 68.5
+     - 226.9
+     - 1375.1
+     - 73.9
+     - 1.435
+     - 1.210
+     - 1.537
    * - sf_cold_high
-     - 68.7
-     - 200.7
-     - 967.1
-     - 78.8
-     - 1.315
-     - 1.758
+     - 68.8
+     - 207.7
+     - 956.0
+     - 75.9
+     - 1.408
+     - 1.201
+     - 1.776
    * - sf_hot_low
-     - 69.0
-     - 202.0
-     - 605.1
-     - 64.8
-     - 1.307
-     - 1.663
+     - 68.1
+     - 208.0
+     - 595.6
+     - 61.0
+     - 1.394
+     - 1.186
+     - 1.679
    * - fs_cold_high
      - 69.4
-     - 200.8
-     - 1119.5
-     - 78.7
-     - 1.315
-     - 1.653
+     - 207.7
+     - 1106.7
+     - 75.7
+     - 1.407
+     - 1.200
+     - 1.671
    * - fs_hot_low
-     - 69.7
-     - 202.1
-     - 735.6
-     - 64.7
-     - 1.307
-     - 1.560
-   * - tt_wcs
-     - 70.1
-     - 186.1
-     - 860.2
-     - 71.7
-     - 1.279
-     - 1.657
-   * - tt_bcs
      - 68.8
-     - 218.7
-     - 854.6
-     - 71.7
-     - 1.347
-     - 1.669
+     - 207.9
+     - 724.3
+     - 60.7
+     - 1.393
+     - 1.185
+     - 1.576
+   * - tt_wcs
+     - 69.8
+     - 191.6
+     - 848.5
+     - 68.1
+     - 1.360
+     - 1.169
+     - 1.675
+   * - tt_bcs
+     - 68.1
+     - 226.3
+     - 844.8
+     - 68.1
+     - 1.445
+     - 1.220
+     - 1.684
    * - ss_cold_high
-     - 69.5
-     - 185.8
-     - 879.6
-     - 78.4
-     - 1.283
-     - 1.802
+     - 69.8
+     - 191.7
+     - 866.3
+     - 75.5
+     - 1.367
+     - 1.176
+     - 1.822
    * - ss_cold_shifter
-     - 69.5
-     - 185.7
-     - 879.7
-     - 78.4
-     - 1.278
-     - 1.802
+     - 69.8
+     - 191.7
+     - 866.3
+     - 75.5
+     - 1.362
+     - 1.171
+     - 1.822
    * - sf_cold_shifter
-     - 68.7
-     - 200.7
-     - 967.2
-     - 78.8
-     - 1.311
-     - 1.758
-   * - Limit
-     - at least 60
-     - 120 to 300
-     - at least 250
-     - at most 75 at tt
-     - 0.85 to 1.6
-     - about 1.5 to 1.8
+     - 68.8
+     - 207.8
+     - 956.1
+     - 75.9
+     - 1.403
+     - 1.196
+     - 1.776
 
 The phase margin and high-gain limits are the specification's (rows phase_margin and function),
 and the overload limit is the project's row of the same name. Every crossing meets them. The
-lowest margin is at ss_bcs_cold (67.5 degrees against 60), and so is the lowest overload output
-(322.8 mV against 250 mV). The specification gives supply power at the typical corner only. At
-vdd 3.6 V the column takes 78.4 to 78.8 uW, which is recorded and judges nothing. The CTIA window
-and the hr cap are design targets of the architecture. The CTIA output at the signal sample
-reaches 1.360 V at most, which leaves 0.24 V below the top of the window where slow transistors
-meet bcs passives. The held reset sample of an overloaded frame stays between 1.53 V (ff, 70 C)
-and 1.82 V (ss, -20 C).
+lowest margin is at ss_bcs_hot (67.2 degrees against 60), and the lowest overload output at
+ss_bcs_cold (324.7 mV against 250 mV). The specification gives supply power at the typical
+corner only. At vdd 3.6 V the column takes 73.9 to 75.9 uW, which is recorded and judges nothing.
+The CTIA window and the hr cap are design targets of the architecture. The CTIA output at the
+signal sample reaches 1.459 V at most (ss_bcs_cold), which leaves 0.14 V below the top of the
+window. The reset sample hr lies at 1.233 V at most, at least 0.29 V under the cap that the
+overloaded frame shows, and the held reset sample of an overloaded frame stays between 1.53 V
+(ff, 70 C) and 1.82 V (ss, -20 C).
+
+The blocks below did not change with the quieter CTIA. Their table is from the previous run of
+``make crossings``; at ss_bcs_cold this run gives the same follower gain and headroom, sample
+switch and reset switch resistances and Cfb (build/crossings/check_*.txt and coupling.txt), and
+the other crossings were not compared one by one.
 
 Blocks:
 
@@ -709,14 +722,14 @@ the extracted high-gain feedback capacitance of the coupling bench, and the dire
 capacitance is 0.0528 fF at every crossing (the project's row in_out_coupling allows 0.1 fF).
 The worst shifter delay is the largest of the rise and fall delays of the four shifters, and at
 every crossing it is the rising edge of the sr shifter, which runs from its weak 0.5 uA replica
-supply. In sequencer_check the sequencer gives exactly 34 cycles for a low-gain frame and 60 for
-a high-gain frame, with 4 reset, 3 gain-release, 30 settle, 20 integrate and 3 read cycles, at
+supply. In sequencer_check the sequencer gives exactly 36 cycles for a low-gain frame and 72 for
+a high-gain frame, with 4 reset, 5 gain-release, 40 settle, 20 integrate and 3 read cycles, at
 every crossing. The shifters' static current stays under 7 nA (6.9 nA at ff_hot_high, leakage
 at 70 C). At both shifter cases every shifter flips, and the worst delay is 2.62 ns at
 ss_cold_shifter. The reset switch reaches 3.0 kOhm at ss_bcs_hot. The follower's headroom is
 smallest where the supply is lowest and the PMOS threshold is highest (0.62 V at ss_bcs_cold).
 
-No block failed at any crossing, and no row is missed apart from the read-noise stretch target,
+No block failed at any crossing, and no row is missed, the read-noise stretch target included,
 so no case is added as a row. An earlier run of the block testbenches
 on the schematics, before the cores were drawn, gave the same verdict.
 

@@ -534,21 +534,53 @@ the area figures of ``signoff run signoff/ota.toml`` and ``signoff run signoff/t
      - Size
      - Content
    * - OTA
-     - 42.8 x 40.2 um
+     - 74.7 x 48.6 um
      - Input pair in two rows of twelve 12.5 um fingers, common centroid, a dummy at each row end,
-       one n-well on tail. Sinks, cascodes and mirror as A B B A pairs.
+       with its two cascodes (w 10 um, l 1 um, gate on vss) between the rows, all in one n-well
+       on tail. Folding sinks (w 15 um, l 16 um), NMOS cascodes, PMOS mirror and PMOS cascodes
+       each in two rows D A B D over D B A D, with end dummies and drains shared alike.
    * - T-network
      - 34.8 x 42.9 um
      - 11 x 11 core of 1.15 um MIM units (Cf 10, C2 10, C1 101) in a ring of vss dummies 3.28 um
        out, Cf and C2 in rows centred on the array, reset and gain switches with half-size dummies
        at the south edge
 
-The drawn cores take 1,720.6 um2 (OTA) and 1,491.8 um2 (T-network) by the area figures of
-those runs, 3,212 um2 together. The CDS, the followers, the bias and the level shifters are not
-drawn yet. Their MIM plates alone (Cl 531 um2, Cr and Cs 66 um2 each, the vclamp capacitor
-100 um2) add 763 um2, so one column takes at least about 4,000 um2 before its other devices and
-wiring. The sequencer's core is 80 x 80 um (4,124 um2 of cells), and one sequencer can drive the
-switches of many columns.
+In the extracted OTA (``signoff extract signoff/ota.toml ota``), fold1 and fold2 each carry
+5.70 um2 of drain diffusion and top1 and top2 6.08 um2 each, equal because the drains are shared
+alike. Its wiring adds 15.25 and 14.97 fF on fold1 and fold2, 7.92 and 8.23 fF on top1 and
+top2, 22.87 and 22.70 fF on pair1 and pair2, and 9.16 fF on out, and the netlist has no element
+from inn to out. inn leaves at the north-west corner and out on the north edge, 45.9 um apart,
+with a vss wall on Metal3 and Metal4 between them.
+
+Each core also has a sign-off configuration of its own, which runs the kit's DRC deck, LVS and
+its rows with only that core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 18 18
+
+   * - Configuration
+     - Row
+     - Limit
+     - Extracted
+   * - signoff/ota.toml
+     - Reset-phase phase margin
+     - at least 60 deg
+     - 67.9 to 68.7 deg (worst ff_cold)
+   * - signoff/tnetwork.toml
+     - CDS output, 20 pA, high gain
+     - at least 120 mV
+     - 191.4 to 226.5 mV (worst ss_cold)
+   * - signoff/tnetwork.toml
+     - Direct in-to-out capacitance
+     - at most 0.1 fF
+     - 0.0528 fF
+
+The drawn cores take 3,631.9 um2 (OTA) and 1,491.8 um2 (T-network) by the area figures of
+those runs, 5,124 um2 together. The CDS, the followers, the bias and the level shifters are not
+drawn yet, and their MIM plates, the 1.3 pF Cl among them, add to that. The sequencer's core is
+80 x 80 um (4,022.5 um2 of cells, from the flow bench of ``signoff run signoff/readout.toml``),
+and one sequencer can drive the switches of many columns.
 
 .. figure:: ota_layout.png
    :width: 60%
@@ -576,8 +608,9 @@ one back. The run fails if a unit is missed. The capacitances stay as the kit gi
 ``make convergence`` (outside CI) reruns the dark frame and the 20 pA signal frame at tt and
 27 C, OTA and T-network extracted, with gear and with trap, at 10 Ohm and with the series
 resistor left out (each unit written as its bare cmim_core capacitor). They agree within
-0.011 mV in the dark and 0.011% at 20 pA, against bounds of 0.05 mV and 0.1%. Figures in mV from
-its last run (40 s):
+0.011 mV in the dark and 0.011% at 20 pA, against bounds of 0.05 mV and 0.1%. These
+convergence figures were made with the previous OTA and the 0.8 pF load, and ``make
+convergence`` was not re-run on the present core. Figures in mV from its last run (40 s):
 
 .. list-table::
    :header-rows: 1
@@ -610,14 +643,14 @@ Results
 -------
 
 The extracted figures come from the last sign-off run, ``signoff run signoff/readout.toml``
-(build/signoff/readout/spec/values.csv), and the schematic figures from ``signoff sim
-signoff/readout.toml frame signal linearity dark gain stability --schematic -j 1 --out
-build/datasheet/schematic``. signoff labels the extracted rows "on the schematic" because the
-blocks other than the two cores are schematics. SNR and read noise are estimates. The model
-column is the channel model under the real sequencer, with its parameters taken from block
-simulations of the extracted cores at that corner, from the model and model_dark benches of the
-same sign-off run. Every transient runs with the MIM series resistors at 10 Ohm (see
-`Accurate transients`_).
+(build/signoff/readout/spec/values.csv), with the OTA and the T-network extracted and the other
+blocks as schematics. signoff labels these rows "on the schematic" because those other blocks are
+schematics. The schematic figures come from ``signoff sim signoff/readout.toml frame signal
+linearity dark gain stability nint --schematic -j 2 --out build/schematic_run``, with every block
+as its schematic. SNR and read noise are estimates. The model column is the channel model under
+the real sequencer, with its parameters taken from block simulations of the extracted cores at
+that corner, from the model and model_dark benches of the same sign-off run. Every transient runs
+with the MIM series resistors at 10 Ohm (see `Accurate transients`_).
 
 .. list-table::
    :header-rows: 1
@@ -626,19 +659,21 @@ same sign-off run. Every transient runs with the MIM series resistors at 10 Ohm 
    * - Model row (at most 5%, or 1 mV in the dark), model minus transistors
      - tt, ss_cold, ss_hot, ff_cold
    * - 20 pA, high gain (the specification's row)
-     - +1.24%, +0.97%, +1.25%, +1.21%
+     - +1.01%, +0.77%, +0.93%, +1.08%
    * - 5 pA, high gain
-     - +2.29%, +1.67%, +2.07%, +2.61%
+     - +1.50%, +0.91%, +1.26%, +1.92%
    * - 20 pA, n_int 10
-     - +1.37%, +1.04%, +1.27%, +1.46%
+     - +0.93%, +0.65%, +0.78%, +1.12%
    * - 20 pA, n_int 40
-     - +1.02%, +0.78%, +1.09%, +0.90%
+     - +1.01%, +0.78%, +1.00%, +1.02%
    * - Dark, high gain, at 70 C
-     - +0.24, +0.13, +0.13, +0.34 mV
+     - +0.34, +0.20, +0.20, +0.47 mV
 
-The model reads about 1% high at 20 pA at every corner, an error that grows with the integrated
-charge, so it is a gain error whose cause has not been found (doc/failures.rst). Its pedestals are
-tables over five levels, its A0 a table over the output level, and it carries the sr kick.
+The model reads about 1% high at 20 pA at every corner. In millivolts the error grows with the
+integrated charge, so it is a gain error whose cause has not been found (doc/failures.rst). Its
+pedestals are tables over five levels, its A0 a table over the output level, and it carries the
+sr kick. The dark row at ss_cold runs at 70 C, where that corner is ss_hot, so the two read the
+same.
 
 .. list-table::
    :header-rows: 1
@@ -651,244 +686,251 @@ tables over five levels, its A0 a table over the output level, and it carries th
      - Model
    * - CDS output, 20 pA over 20 us, high gain, under the sequencer (120 to 300 mV)
      - tt
-     - 216.9
-     - 201.1
-     - 203.5
+     - 229.5
+     - 207.5
+     - 209.6
    * -
      - ss_cold
-     - 199.0
-     - 185.5
-     - 187.2
+     - 210.3
+     - 191.5
+     - 192.9
    * -
      - ss_hot
-     - 200.6
-     - 187.0
-     - 189.3
+     - 210.3
+     - 191.9
+     - 193.6
    * -
      - ff_cold
-     - 236.6
-     - 218.1
-     - 220.6
+     - 253.1
+     - 226.5
+     - 228.9
    * - CDS output, 20 pA, high gain, signal testbench (at least 120 mV)
      - tt
-     - 216.9
-     - 201.1
+     - 229.5
+     - 207.5
      -
    * -
      - ss_cold
-     - 198.9
-     - 185.4
+     - 210.2
+     - 191.4
      -
    * -
      - ss_hot
-     - 200.6
-     - 187.0
+     - 210.3
+     - 191.9
      -
    * -
      - ff_cold
-     - 236.5
-     - 218.1
+     - 253.2
+     - 226.5
      -
    * - SNR at 20 pA, Poisson shot noise, estimate (at least 15, stretch 22)
      - tt
-     - 30.7
-     - 30.3
+     - 38.5
+     - 37.8
      -
    * -
      - ss_cold
-     - 32.1
-     - 31.7
+     - 39.3
+     - 38.6
      -
    * -
      - ss_hot
-     - 29.4
-     - 28.9
+     - 37.8
+     - 37.1
      -
    * -
      - ff_cold
-     - 32.4
-     - 32.0
+     - 39.4
+     - 38.7
      -
    * - Read noise without shot noise, estimate, mV rms (stretch: at most 5)
      - tt
-     - 5.57
-     - 5.29
+     - 3.80
+     - 3.59
      -
    * -
      - ss_cold
-     - 4.74
-     - 4.52
+     - 3.31
+     - 3.14
      -
    * -
      - ss_hot
-     - 5.52
-     - 5.26
+     - 3.63
+     - 3.46
      -
    * -
      - ff_cold
-     - 5.55
-     - 5.23
+     - 3.94
+     - 3.69
      -
    * - Read noise in electrons, estimate
      - tt
      - 
-     - 65.6
+     - 43.2
      -
    * -
      - ss_cold
      - 
-     - 60.8
+     - 41.0
      -
    * -
      - ss_hot
      - 
-     - 70.3
+     - 45.0
      -
    * -
      - ff_cold
      - 
-     - 59.9
+     - 40.7
      -
    * - Conversion gain, uV/e, from the signal testbench
      - tt
      - 
-     - 80.5
+     - 83.1
      -
    * -
      - ss_cold
      - 
-     - 74.3
+     - 76.7
      -
    * -
      - ss_hot
      - 
-     - 74.9
+     - 76.8
      -
    * -
      - ff_cold
      - 
-     - 87.3
+     - 90.7
      -
    * - Low-gain INL, 20 to 300 pA, % FS (at most 1)
      - tt
-     - 0.015
+     - 0.009
      - 0.008
      -
    * -
      - ss_cold
-     - 0.013
-     - 0.007
+     - 0.008
+     - 0.008
      -
    * -
      - ss_hot
-     - 0.015
-     - 0.009
+     - 0.008
+     - 0.008
      -
    * -
      - ff_cold
-     - 0.017
      - 0.010
+     - 0.009
      -
    * - Dark CDS output at 70 C, magnitude, mV (at most 30)
      - tt
-     - 1.9
-     - 1.6
+     - 1.8
+     - 1.4
      - 1.8
    * -
      - ss_hot
-     - 1.3
+     - 1.2
+     - 0.8
      - 1.0
-     - 1.1
    * -
      - ff_cold
      - 2.2
-     - 1.9
+     - 1.8
      - 2.3
    * - Dark CDS output at -20 C, magnitude, mV (own row, at most 5)
      - tt
-     - 0.50
-     - 0.39
+     - 0.35
+     - 0.21
      -
    * -
      - ss_cold
-     - 0.60
-     - 0.82
+     - 0.85
+     - 1.09
      -
    * -
      - ff_cold
-     - 0.99
-     - 0.94
+     - 0.89
+     - 0.81
      -
    * - Gain sigma/mean, 20 mismatch samples at 70 C (at most 2%)
      - tt
-     - 0.34%
-     - 0.29%
+     - 0.30%
+     - 0.42%
      -
    * - Dark output under mismatch, worst of 20 samples at 70 C, mV (at most 30)
      - tt
-     - 6.1
-     - 6.1
+     - 6.9
+     - 4.8
      -
    * - Dark output under mismatch, worst of 20 samples at -20 C, mV (own row, at most 30)
      - tt
-     - 4.8
-     - 5.1
+     - 5.5
+     - 4.6
      -
    * - Reset-phase phase margin, deg (at least 60)
      - tt
-     - 69.4
-     - 69.4
+     - 69.1
+     - 69.0
      -
    * -
      - ss_cold
-     - 68.8
-     - 68.8
+     - 69.2
+     - 69.1
      -
    * -
      - ss_hot
-     - 69.7
-     - 69.6
+     - 69.1
+     - 69.0
      -
    * -
      - ff_cold
-     - 68.5
-     - 68.6
+     - 68.3
+     - 68.3
      -
    * - Overloaded high-gain frame at 200 pA, mV (at least 250)
      - tt
-     - 855
-     - 857
+     - 846
+     - 847
      -
    * -
      - ss_cold
-     - 336
-     - 337
+     - 327
+     - 328
      -
    * -
      - ss_hot
-     - 510
-     - 512
+     - 499
+     - 500
      -
    * -
      - ff_cold
-     - 1215
-     - 1217
+     - 1206
+     - 1207
      -
    * - Held reset sample change over 20 us, mV (at most 1)
      - ff_cold, 70 C
-     - 0.002
+     - 0.001
      - 0.001
      -
 
+The electron and conversion gain rows are not rows of the run. They are worked out from its
+cds_high_gain and read_noise rows in the way ``readout/signal.py`` does it, with 20 pA over 20 us
+taken as 2,497 electrons.
+
 The dark rows at 70 C run at tt, ss_hot and ff_cold, and those at -20 C at tt, ss_cold and
 ff_cold, since ss_cold moved to 70 C is ss_hot and the other way round. The mismatch rows run at
-tt. The schematic and extracted columns differ by about 8% in high gain. Most of it is the drawn
-T-network, whose Cfb is 1.97 fF against 1.78 fF on the schematic. Besides, the extraction writes
-every MOS with pre_layout=0 while the schematic uses the kit's default, which changes the hv
-PMOS input pair's gate-drain overlap. Because out moves fold2 by 0.42% of its swing, the
-inn-to-fold2 capacitance adds to Cfb, and that alone raised the high-gain output by 3.7% in
-design review R27. Compare a schematic figure only with another schematic figure. The extracted
-figures, with pre_layout=0 in both cores, are the signed-off ones.
+tt. In high gain the schematic column reads about 10% above the extracted one (229.5 against
+207.5 mV at tt). Nearly all of it is the drawn T-network, whose Cfb is 1.97 fF against 1.78 fF on
+the schematic (coupling bench of ``signoff run signoff/tnetwork.toml``, on the unchanged
+T-network). The OTA's layout does not move the gain. With the T-network extracted in both runs,
+the 20 pA output at tt is 208.132 mV with the OTA as its schematic (``signoff sim
+signoff/tnetwork.toml signal --corner tt``) and 208.127 mV with the OTA extracted (``signoff sim
+signoff/readout.toml signal --corner tt``), a difference of -0.002%. That comparison includes the
+pre_layout setting, which is 0 for every MOS of the extraction and the kit's default in the
+schematic. Compare a schematic figure only with another schematic figure. The extracted figures
+are the signed-off ones.
 
 Supply power
 ~~~~~~~~~~~~
@@ -908,23 +950,24 @@ schematic figures from the frame runs of the schematic run above.
      - Extracted (uW)
      - Limit
    * - tt (3.3 V, 27 C)
-     - 71.7
-     - 71.7
+     - 68.1
+     - 68.1
      - at most 75
    * - ss_cold (3.0 V, -20 C)
-     - 64.7
-     - 64.7
+     - 62.4
+     - 62.4
      -
    * - ss_hot (3.0 V, 70 C)
-     - 64.5
-     - 64.5
+     - 60.7
+     - 60.7
      -
    * - ff_cold (3.6 V, -20 C)
-     - 79.2
-     - 79.2
+     - 76.1
+     - 76.1
      -
 
-At 3.6 V the column takes 79.2 uW at ff_cold, the most of any corner, locked or crossing.
+At 3.6 V the column takes 76.1 uW at ff_cold (extracted), the most of the four sign-off corners.
+The power at the crossing corners is given in doc/crossings.rst.
 
 Crossing corners
 ~~~~~~~~~~~~~~~~
@@ -933,11 +976,12 @@ Thirteen corners that cross the locked ones (slow transistors against fast passi
 hot at low supply, vdd 3.6 V with vddd 1.08 V, and others) were run once with ``make crossings``,
 OTA and T-network extracted (doc/crossings.rst), with the signal, linearity, dark and gain
 (20 mismatch samples) testbenches as well as the block testbenches. No block failed and every
-binding row holds there. The read-noise stretch target is missed at seven of them, worst at
-ss_bcs_hot (6.25 mV, SNR 28.7). The smallest phase margin is 67.4 degrees and the smallest
-overload output 332.7 mV, both at ss_bcs_cold. The high-gain CDS output under the sequencer spans 185.7 to 219.9 mV,
-the dark output stays under 1.93 mV and the worst dark under mismatch under 6.66 mV. At vdd
-3.6 V the crossings take 78.4 to 78.8 uW, under the 79.2 uW of ff_cold.
+binding row holds there, and the read noise stays under the 5 mV stretch target at every one,
+worst at ss_bcs_hot (4.14 mV, SNR 36.9). The smallest phase margin is 67.2 degrees at ss_bcs_hot
+and the smallest overload output 324.7 mV at ss_bcs_cold. The high-gain CDS output under the
+sequencer spans 191.5 to 226.9 mV, the dark output stays under 1.78 mV and the worst dark under
+mismatch under 6.41 mV. At vdd 3.6 V the crossings take 73.9 to 75.9 uW, against 76.1 uW at
+ff_cold.
 
 Sequencer logic
 ~~~~~~~~~~~~~~~
@@ -966,24 +1010,23 @@ over the first clock edge. From the flow bench of ``signoff run signoff/readout.
    * - Figure
      - Value
    * - Cells, core area
-     - 271, 4,124 um2 in an 80 x 80 um core
+     - 255, 4,022.5 um2 in an 80 x 80 um core
    * - Setup and hold slack at the slow corner (1.08 V, 125 C), 1 MHz, 5% derate
-     - 996.67 ns and 0.274 ns
+     - 996.90 ns and 0.292 ns
    * - Setup and hold slack at the fast corner (1.32 V, -40 C), 1 MHz, 5% derate
-     - 997.35 ns and 0.102 ns
+     - 997.44 ns and 0.111 ns
    * - Setup slack on a 10 ns clock, slow and fast
-     - 6.67 ns and 7.35 ns
+     - 6.90 ns and 7.44 ns
    * - Gate-level failures, clean and split release of rst_n
      - 0
    * - Routing, DRC, antenna and limit violations
      - 0
 
-The worst path on the 10 ns clock runs from the n_settle input (2 ns port budget) through the
-zero-count logic into the latched settle count. rst_n reaches only the two synchroniser flops.
-The gate-level simulation has zero delay, because Icarus ignores the specify blocks of the kit's
-cell models, so the reset tree's skew is modelled by holding each reset net over an edge. The
-timing uses the platform's one nominal RC extraction, which is about 11% off the minimum and
-maximum RC that a sign-off extraction would use.
+rst_n reaches only the two synchroniser flops, over one net. The gate-level simulation has zero
+delay, because Icarus ignores the specify blocks of the kit's cell models, so the reset tree's
+skew is modelled by holding each reset net over an edge. The timing uses the platform's one
+nominal RC extraction, which is about 11% off the minimum and maximum RC that a sign-off
+extraction would use.
 
 Noise spectrum
 --------------
@@ -1003,39 +1046,44 @@ loop has rolled off.
 Transfer and integration time
 -----------------------------
 
-These records are too long for sign-off, so they come from the channel model, with the
-parameters that the model bench of ``signoff run signoff/readout.toml`` took at tt (OTA and
-T-network extracted, ``build/signoff/readout/spec/model/tt/model_params.txt``), written by
-``python3 -m readout.model_records transfer`` and ``n_int`` with those parameters (``make
-model-records`` does the same from its own model bench runs) and drawn by ``make plots``.
+These records are too long for sign-off, so they come from the channel model, written by
+``python3 -m readout.model_records transfer`` and ``n_int`` with the parameters that a model
+bench took at tt (``make model-records`` does the same from its own model bench runs) and drawn
+by ``make plots``. They were made before the present OTA, the 1.3 pF load and the present gain
+release and settle counts, and they have not been remade since. The two figures and the model
+figures quoted beside them are therefore those of the previous core. The transistor and model
+row figures in this section come from the present ``signoff run signoff/readout.toml``.
 
 .. figure:: transfer.png
    :width: 100%
 
-   CDS output against photocurrent over 20 us in both gains, channel model at tt
-   (build/model/transfer.csv).
+   CDS output against photocurrent over 20 us in both gains, channel model at tt on the previous
+   core (build/model/transfer.csv).
 
-In high gain the output rises by about 10.2 mV/pA and stays linear up to 65 pA (663 mV). It
-reaches 772 mV at 70 pA and stays at 845 mV from 75 to 200 pA, because the reset sample is capped
-near 1.65 V while the signal sample rises further. An overloaded pixel therefore never reads as
-dark. The transistor frame testbench gives 857 mV at 200 pA at tt (overload row). In low gain the
-output is 17.5 mV at 20 pA and 249.1 mV at 300 pA. A dark frame reads 0.8 mV in high gain and
-1.0 mV in low gain in the model.
+In the model records, the output in high gain rises by about 10.2 mV/pA and stays linear up to
+65 pA (663 mV). It reaches 772 mV at 70 pA and stays at 845 mV from 75 to 200 pA, because the
+reset sample is capped near 1.65 V while the signal sample rises further. An overloaded pixel
+therefore never reads as dark. On the present core the frame testbench gives 847 mV at 200 pA at
+tt, extracted (overload row). In low gain the model records give 17.5 mV at 20 pA and 249.1 mV at
+300 pA. A dark frame reads 0.8 mV in high gain and 1.0 mV in low gain in the model records.
 
 .. figure:: n_int.png
    :width: 100%
 
-   CDS output against n_int at 5 pA and in the dark, high gain, channel model at tt
-   (build/model/n_int.csv). At 5 pA the CTIA output stays within its window at 255 cycles.
+   CDS output against n_int at 5 pA and in the dark, high gain, channel model at tt on the
+   previous core (build/model/n_int.csv). At 5 pA the CTIA output stays within its window at 255
+   cycles.
 
-The output is close to proportional to n_int, but not exactly. With the dark frame taken off, the
-output per cycle at 5 pA is 2.1% above that of 20 cycles at 10 cycles, 1.4% below it at 40
-cycles and 2.4% below it at 255 cycles. The loop lag tau = CL/(beta gm) falls when sr takes Cr
-off the load, and the ramp recovers that part of its lag during the integration, which adds a
-nearly fixed share of a microsecond to every frame, so a short integration reads slightly high.
-The transistors show the same. The model rows compare model and transistors at n_int 10 and 40
-directly (+1.04 to +1.46% and +0.78 to +1.09%, signed, model minus transistors).
+The output is close to proportional to n_int, but not exactly. In the model records, with the
+dark frame taken off, the output per cycle at 5 pA is 2.1% above that of 20 cycles at 10 cycles,
+1.4% below it at 40 cycles and 2.4% below it at 255 cycles. The loop lag tau = CL/(beta gm)
+falls when sr takes Cr off the load, and the ramp recovers that part of its lag during the
+integration, which adds a nearly fixed share of a microsecond to every frame, so a short
+integration reads slightly high. The transistors show the same, and the nint_proportional row of
+the sign-off run gives 0.89 to 1.48% (extracted, largest at ff_cold). The model rows compare model
+and transistors at n_int 10 and 40 directly (+0.65 to +1.12% and +0.78 to +1.02%, signed, model
+minus transistors).
 
-Over the corners the model's high-gain output at 20 pA is 187.2 to 220.6 mV (model column of the
-results above), which follows Cfb (larger at the slow corners with wcs passives, smaller at
-ff_cold with bcs).
+Over the corners the model's high-gain output at 20 pA on the present core is 192.9 to 228.9 mV
+(model column of the results above). It follows Cfb, which the model bench takes as 2.12 fF at
+ss_cold with wcs passives and 1.79 fF at ff_cold with bcs.
