@@ -353,3 +353,24 @@ that is now in cells/.
   drains, which now move 0.0004% of out, so the pair's gate-drain overlap no longer reaches inn
   through fold2. The pair's drain capacitance leaves the fold nodes too, and the margin is 69.0
   to 69.9 degrees at the four corners on the schematic.
+
+Settle count of the larger load
+-------------------------------
+
+The first settle count for the 1.3 pF load was 45 cycles, one and a half times the 30 of the
+0.8 pF load. The photocurrent ramps out through the whole settle, so at 20 pA the signal sample
+reached 1.614 V at ff_cold and 1.610 V at ss_bcs_cold, above the 1.6 V top of the CTIA window
+(frame testbench, every block as its schematic). The high-gain tau is 8.9 to 12.0 us
+(``benches/settling.spice``), so 40 cycles still settle 3.3 to 4.5 tau. The settle is now 40,
+which puts the signal sample at 1.552 V at most on the schematic and 1.459 V with the cores
+extracted (``make crossings``), and the output stays proportional to n_int within 1.48% (row
+nint_proportional).
+
+Noise budget with the OTA's end dummies
+---------------------------------------
+
+``make noise-budget`` failed on the redrawn OTA, because its new end dummies have their gates on
+vdd and vss and the budget sorts OTA devices by gate net, refusing any it can't place. vss was
+already the gate of the pair cascodes, so a gate net alone no longer told a device's group. The
+budget now sorts by gate net and device kind, and the dummies have a group of their own (under
+0.002 mV).
