@@ -150,7 +150,7 @@ a 10 ns clock). The flow bench then simulates the routed netlist under the seque
 with a clean reset release and with each net of the rst_n tree held over the first clock edge,
 with no failure. These figures come from `signoff run signoff/readout.toml`.
 signoff/readout.toml, signoff/ota.toml and signoff/tnetwork.toml all end SIGNOFF PASS, and
-`.ci/run` took 6 min 21 s on a clean clone on 8 cores. Five planted faults are caught in those runs
+`.ci/run` took 7 min 24 s on a clean clone on 8 cores. Five planted faults are caught in those runs
 (faults of readout.toml and tnetwork.toml): the long reset switch (phase margin 39.6 degrees at
 ss_hot), a C2 unit moved beside Cf in the layout (0.535 fF from in to out), a CDS sample capacitor
 drawn with its sides ten times too long (high-gain CDS output 81.8 mV at ss_hot), sequencer
