@@ -455,14 +455,14 @@ figures:
      - 1.249
      - 1.478
    * - ss_cold
-     - 0.863
+     - 0.861
      - 5.80
      - 9.27
      - 4.32
      - 1.229
      - 1.439
    * - ss_hot
-     - 1.115
+     - 1.116
      - 4.48
      - 11.98
      - 3.34
@@ -476,8 +476,8 @@ figures:
      - 1.300
      - 1.552
    * - ss_bcs_cold
-     - 0.853
-     - 5.86
+     - 0.852
+     - 5.87
      - 9.15
      - 4.37
      - 1.296
@@ -498,15 +498,19 @@ figures:
      - 1.527
 
 The low-gain tau is longest at ss_hot of all the locked and crossing corners, so five cycles of
-release give at least 4.48 tau and leave at most 1.1% of the reset charge on pd. Four cycles
+release give at least 4.48 tau and leave at most 1.1% of the reset charge on pd (``signoff sim
+benches/design.toml settling --schematic`` at the four corners and ``benches/crossings.toml
+settling --schematic`` at the crossings). Four cycles
 would give 3.6 tau there. The sr cap is lowest at ff_hot_low (1.53 V), 0.26 V above that corner's
 reset sample.
 
 A settle count of 45 put the 20 pA signal sample at 1.614 V at ff_cold and 1.610 V at
 ss_bcs_cold, above the window, so the default is 40, which leaves 3.3 to 4.5 high-gain tau at the
 reset sample. The output per cycle at n_int 10 and 40 then lies within 1.40% of that at 20 cycles
-at every corner (nint_proportional row, at most 2%, from ``benches/nint.spice``) and within 1.43%
-at the crossings (sf_cold_shifter), against 1.47% with 45 cycles. The settling left at the reset
+at every corner on the schematic (nint_proportional row, at most 2%, from ``benches/nint.spice``),
+within 1.48% with the cores extracted (``signoff run signoff/readout.toml``), and within 1.49% at
+the crossings, extracted (sf_cold_shifter, ``make crossings``). With 45 cycles it read 1.47% on the
+schematic. The settling left at the reset
 sample partly offsets the lag that sr removes when it opens (see `Transfer and integration
 time`_), so the shorter settle reads closer to proportional.
 

@@ -198,7 +198,7 @@ def device_group(device, gates):
         if len(path) < 3 or path[2] not in gates:
             raise BudgetError(f"OTA device {device!r} is not in the run's netlist")
         gate = gates[path[2]]
-        kind = "pmos" if parts[-1].endswith("pmos") else "nmos"
+        kind = next((kind for kind in ("pmos", "nmos") if parts[-1].endswith(kind)), None)
         group = OTA_GATES.get((gate, kind), OTA_GATES.get(gate))
         if group is None:
             raise BudgetError(f"OTA device {device!r} has its gate on {gate!r}, which no group takes")

@@ -213,7 +213,8 @@ def test_device_names_map_to_groups():
     assert device_group("n.xch.xshift_sr.xpu.nsg13_hv_pmos", gates) == "level_shifters"
     assert device_group("n.xphase.xbuf_sr.xn0.nsg13_lv_nmos", gates) == "bench_phase_drive"
     assert device_group("rddd", gates) == "bench_supplies"
-    for name in ("rload", "n.xch.xota.x5.nsg13_hv_pmos", "n.xch.xnokit.x1.n1", "n.xdet.x1.n1"):
+    for name in ("rload", "n.xch.xota.x5.nsg13_hv_pmos", "n.xch.xota.x6.n1", "n.xch.xnokit.x1.n1",
+                 "n.xdet.x1.n1"):
         with pytest.raises(ReadoutError):
             device_group(name, gates)
 
