@@ -10,7 +10,7 @@ Readout channel output against integration count
 * one high-gain frame at 20 pA
 Vlight light 0 20
 Xdet pd light 0 detector
-Xphase vseq 0 rst gain sr ss valid phase_drive n_int={n_int}
+Xphase vseq 0 rst gain sr ss valid az tr cap int phase_drive n_int={n_int}
 Xch vdd vddd 0 iref vref pd rst gain sr ss outr outs channel
 Cload_r outr 0 1p
 Cload_s outs 0 1p

@@ -17,7 +17,7 @@ Vlight light 0 {iph*(1-noise_op)}
 Vphoto photo_level 0 {iph}
 Btemp temp_level 0 v=temper
 Xdet pd light 0 detector
-Xphase vseq 0 rst gain sr_seq ss valid phase_drive hold={noise_op}
+Xphase vseq 0 rst gain sr_seq ss valid az tr cap int phase_drive hold={noise_op}
 Vsr_open sr_seq sr {sr_open*vddd}
 Xch vdd vddd 0 iref vref pd rst gain sr ss outr outs channel
 Cload_r outr 0 1p

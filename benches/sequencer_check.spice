@@ -20,7 +20,7 @@ cweak vweak 0 1p
 vrstn rst_n 0 pwl(0 0 0.2u 0 0.205u {vddd})
 vgainlow gain_low 0 pwl(0 {vddd} 20u {vddd} 20.005u 0 115u 0 115.005u {vddd})
 
-xseq vddd 0 rst_n gain_low rst gain sr ss valid sequencer_bench
+xseq vddd 0 rst_n gain_low rst gain sr ss valid az tr cap int sequencer_bench
 
 * Level shifters, each supply pin through its own ammeter
 vi_rst vdd_ls p_rst 0

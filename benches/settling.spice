@@ -8,7 +8,7 @@ CTIA settling after reset
 * one high-gain frame at 20 pA, up to its reset sample
 Vlight light 0 20
 Xdet pd light 0 detector
-Xphase vseq 0 rst gain sr ss valid phase_drive
+Xphase vseq 0 rst gain sr ss valid az tr cap int phase_drive
 Xch vdd vddd 0 iref vref pd rst gain sr ss outr outs channel
 Cload_r outr 0 1p
 Cload_s outs 0 1p

@@ -12,7 +12,7 @@ Readout channel signal and noise
 * one high-gain frame at 20 pA
 Vlight light 0 {iph*(1-noise_op)}
 Xdet pd light 0 detector
-Xphase vseq 0 rst gain sr ss valid phase_drive hold={noise_op}
+Xphase vseq 0 rst gain sr ss valid az tr cap int phase_drive hold={noise_op}
 Xch vdd vddd 0 iref vref pd rst gain sr ss outr outs channel
 Cload_r outr 0 1p
 Cload_s outs 0 1p

@@ -11,7 +11,7 @@ Reset-sample load step
 * one high-gain frame at 20 pA
 Vlight light 0 20
 Xdet pd light 0 detector
-Xphase vseq 0 rst gain sr ss valid phase_drive sr_closed={sr_closed}
+Xphase vseq 0 rst gain sr ss valid az tr cap int phase_drive sr_closed={sr_closed}
 Xch vdd vddd 0 iref vref pd rst gain sr ss outr outs channel
 Cload_r outr 0 1p
 Cload_s outs 0 1p

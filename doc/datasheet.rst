@@ -325,8 +325,10 @@ Every figure on this page holds for the conditions below, which are those of eve
 Sequencer
 ---------
 
-The sequencer (``rtl/sequencer.sv``) runs on vddd from a 1 MHz clock and drives the four switch
-inputs of the channel through its level shifters. High closes a switch.
+The sequencer (``rtl/sequencer.sv``) runs on vddd from a 1 MHz clock and drives the switch
+inputs of the channel through its level shifters. High closes a switch. The passive channel uses
+rst, gain, sr and ss, and the offset-storing variant (``cells/channel_os.spice``) uses rst, gain,
+ss, az, tr, cap and int, with hold driven from ss.
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +339,8 @@ inputs of the channel through its level shifters. High closes a switch.
      - Function
    * - clk
      - input
-     - 1 MHz clock. Every switch edge follows a rising edge.
+     - 1 MHz clock. Every edge of rst, gain, sr, ss and valid follows a rising edge. The falling
+       edges move tr, int and cap, and close az.
    * - rst_n
      - input
      - Reset, active low. Asserting it is asynchronous and closes every switch at once, with no
@@ -359,6 +362,10 @@ inputs of the channel through its level shifters. High closes a switch.
    * - valid
      - output
      - High in the read phase, while outs - outr holds the frame's CDS output
+   * - az, tr, cap, int
+     - output
+     - Switch drives of the offset-storing stage, timed as in the table below. The RTL port of
+       int is ``int_``, because int is a SystemVerilog keyword.
 
 After rst_n rises, the sequencer leaves reset on the second rising clock edge and spends one idle
 cycle, so the first frame's reset phase begins on the third rising edge. A release that misses the
@@ -414,7 +421,51 @@ frame starts on the 2.5 us edge. Each phase then runs for the cycles below.
 
 A count of zero runs as one, so at least one clock cycle always separates the gain and sr edges
 and the sr and ss edges. Both sample edges come from the same clock, so Ts is exactly n_int
-cycles. A high-gain frame lasts 72 us and a low-gain frame 36 us (frame_high_gain_us row, from
+cycles.
+
+The offset-storing stage's switches move on the edges below. az is open from the reset sample to
+half a clock after the read, and tr and int are closed only inside that window, so each of them
+is separated from az by half a clock (500 ns) on both sides, against the 50 ns that the stage
+needs. The falling-edge outputs come from flip-flops on the inverted clock, and az and tr are
+each the AND of a rising-edge and a falling-edge flip-flop, which never change on the same edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Edge
+     - az
+     - tr
+     - cap
+     - int
+   * - In reset, idle, gain release and settle
+     - 1
+     - 0
+     - 1
+     - 0
+   * - Rising edge that opens sr (start of integration)
+     - 0
+     - 0
+     - 1
+     - 0
+   * - Falling edge half a clock later
+     - 0
+     - 1
+     - 0
+     - 1
+   * - Rising edge that closes ss (end of the read)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Falling edge half a clock later
+     - 1
+     - 0
+     - 1
+     - 0
+
+Asserting rst_n closes az and cap and opens tr and int at once, with no dead time, so a frame
+that rst_n interrupts must be discarded. A high-gain frame lasts 72 us and a low-gain frame 36 us (frame_high_gain_us row, from
 the read phases of two high-gain frames in the frame testbench). Read the CDS output 2 us into
 the read phase, as every testbench here does.
 

@@ -9,6 +9,7 @@ module tb_frame;
     logic [7:0] n_int = 8'd20;
     logic [7:0] n_settle = 8'd40;
     logic rst, gain, sr, ss, valid;
+    logic az, tr, cap, int_;
     real iph = 20e-12;
     real outr, outs;
     real iph_pa = 20.0;
@@ -25,7 +26,11 @@ module tb_frame;
         .gain     (gain),
         .sr       (sr),
         .ss       (ss),
-        .valid    (valid)
+        .valid    (valid),
+        .az       (az),
+        .tr       (tr),
+        .cap      (cap),
+        .int_     (int_)
     );
 
     channel_model channel (

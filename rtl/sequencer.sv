@@ -10,7 +10,11 @@ module sequencer (
     output logic       gain,
     output logic       sr,
     output logic       ss,
-    output logic       valid
+    output logic       valid,
+    output logic       az,
+    output logic       tr,
+    output logic       cap,
+    output logic       int_    // int switch, renamed because int is a SystemVerilog keyword
 );
 
     typedef enum logic [2:0] {
@@ -39,6 +43,9 @@ module sequencer (
 
     logic [1:0] reset_sync;
     logic       core_rst_n;
+
+    logic       window;
+    logic       window_late;
 
     // Step through the phases
     always_comb begin
@@ -107,11 +114,12 @@ module sequencer (
             sr             <= 1'b1;
             ss             <= 1'b1;
             valid          <= 1'b0;
+            window         <= 1'b0;
         end else begin
             phase <= phase_next;
             count <= count_next;
 
-            // Take a zero count as one, so that no two switch edges share a clock edge
+            // Take a zero count as one, so that gain, sr and ss never open on one clock edge
             if (frame_start) begin
                 frame_gain_low <= gain_low;
                 frame_n_int    <= (n_int == 8'd0) ? 8'd1 : n_int;
@@ -124,7 +132,24 @@ module sequencer (
             sr    <= (phase_next != INTEGRATE) && (phase_next != READ);
             ss    <= (phase_next != READ);
             valid <= (phase_next == READ);
+
+            window <= (phase_next == INTEGRATE) || (phase_next == READ);
         end
     end
+
+    // Delay the integrate and read window by half a clock
+    always_ff @(negedge clk or negedge core_rst_n) begin
+        if (!core_rst_n)
+            window_late <= 1'b0;
+        else
+            window_late <= window;
+    end
+
+    // Drive the offset-storing stage's switches. window moves on rising edges and window_late on
+    // falling ones, so no gate below sees both inputs change at once and none can glitch.
+    assign az   = !window && !window_late;
+    assign tr   = window && window_late;
+    assign cap  = !window_late;
+    assign int_ = window && window_late;
 
 endmodule

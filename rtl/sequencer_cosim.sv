@@ -3,7 +3,7 @@
 
 module sequencer_cosim (
     input  wire [26:0] din,
-    output wire [4:0]  dout
+    output wire [8:0]  dout
 );
 
     // Unpack the input vector, clk first
@@ -20,11 +20,15 @@ module sequencer_cosim (
         .gain_low (gain_low),
         .n_int    (n_int),
         .n_settle (gain_low ? n_settle_low : n_settle_high),
-        .rst      (dout[4]),
-        .gain     (dout[3]),
-        .sr       (dout[2]),
-        .ss       (dout[1]),
-        .valid    (dout[0])
+        .rst      (dout[8]),
+        .gain     (dout[7]),
+        .sr       (dout[6]),
+        .ss       (dout[5]),
+        .valid    (dout[4]),
+        .az       (dout[3]),
+        .tr       (dout[2]),
+        .cap      (dout[1]),
+        .int_     (dout[0])
     );
 
 endmodule

@@ -13,6 +13,7 @@ module tb_reset;
     logic [7:0] n_int     = 8'd20;
     logic [7:0] n_settle  = 8'd40;
     logic       rst, gain, sr, ss, valid;
+    logic       az, tr, cap, int_;
 
     sequencer dut (
         .clk      (clk),
@@ -24,26 +25,30 @@ module tb_reset;
         .gain     (gain),
         .sr       (sr),
         .ss       (ss),
-        .valid    (valid)
+        .valid    (valid),
+        .az       (az),
+        .tr       (tr),
+        .cap      (cap),
+        .int_     (int_)
     );
 
     always #(PERIOD_NS / 2) if (clock_on) clk = ~clk;
 
-    string names [5] = '{"rst", "gain", "sr", "ss", "valid"};
-    bit    unknown [5];
+    string names [9] = '{"rst", "gain", "sr", "ss", "valid", "az", "tr", "cap", "int"};
+    bit    unknown [9];
     int    unknown_outputs = 0;
 
     // Count each output once, the first time it is X or Z. Icarus 13 gives $isunknown of a bit select
     // with a computed index as true inside an automatic task, so the XOR reduction is tested instead.
     task automatic check_known(input string when);
-        logic [4:0] levels;
+        logic [8:0] levels;
 
-        levels = {rst, gain, sr, ss, valid};
-        for (int k = 0; k < 5; k++)
-            if ((^levels[4 - k]) === 1'bx && !unknown[k]) begin
+        levels = {rst, gain, sr, ss, valid, az, tr, cap, int_};
+        for (int k = 0; k < 9; k++)
+            if ((^levels[8 - k]) === 1'bx && !unknown[k]) begin
                 unknown[k] = 1;
                 unknown_outputs++;
-                $display("UNKNOWN at %0.1f us, %s: %s is %b", $realtime / 1000.0, when, names[k], levels[4 - k]);
+                $display("UNKNOWN at %0.1f us, %s: %s is %b", $realtime / 1000.0, when, names[k], levels[8 - k]);
             end
     endtask
 
@@ -53,7 +58,7 @@ module tb_reset;
             @(posedge clk);
             #1 check_known(when);
             @(negedge clk);
-            check_known(when);
+            #1 check_known(when);
         end
     endtask
 

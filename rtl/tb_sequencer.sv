@@ -7,6 +7,12 @@ module tb_sequencer;
     localparam real CFB         = 1.915e-15;
     localparam int  SYNC_CYCLES = 2;
 
+    // Outputs in reset, {rst, gain, sr, ss, valid, az, tr, cap, int}
+    localparam logic [8:0] RESET_LEVELS = 9'b11110_1010;
+
+    // Shortest dead time between the offset-storing stage's switches
+    localparam real DEAD_TIME_NS = 50.0;
+
     // Simulated time after which the bench gives up, about ten times its length
     localparam real TIME_LIMIT_NS = 30e6;
 
@@ -16,6 +22,7 @@ module tb_sequencer;
     logic [7:0] n_int    = 8'd20;
     logic [7:0] n_settle = 8'd40;
     logic       rst, gain, sr, ss, valid;
+    logic       az, tr, cap, int_;
     real        iph      = 0.0;
     real        outr, outs;
 
@@ -29,7 +36,11 @@ module tb_sequencer;
         .gain     (gain),
         .sr       (sr),
         .ss       (ss),
-        .valid    (valid)
+        .valid    (valid),
+        .az       (az),
+        .tr       (tr),
+        .cap      (cap),
+        .int_     (int_)
     );
 
     channel_model channel (
@@ -59,17 +70,19 @@ module tb_sequencer;
 
     // Icarus 13 gives $isunknown of a concatenation as true inside an automatic task, so test
     // the XOR reduction instead, which is X for any X or Z bit
-    function automatic bit unknown(input logic [4:0] levels);
+    function automatic bit unknown(input logic [8:0] levels);
         return (^levels) === 1'bx;
     endfunction
 
-    // Sample the outputs mid-cycle, away from both clock edges
-    logic [4:0] seen;
+    // Sample the outputs a quarter cycle after each falling edge, away from both clock edges,
+    // because az, tr, cap and int move on falling edges too
+    logic [8:0] seen;
     bit         have_sample = 0;
 
     task automatic next_sample();
         @(negedge clk);
-        seen        = {rst, gain, sr, ss, valid};
+        #(PERIOD_NS / 4);
+        seen        = {rst, gain, sr, ss, valid, az, tr, cap, int_};
         have_sample = 1;
     endtask
 
@@ -82,6 +95,71 @@ module tb_sequencer;
         if (rst_n === 1'b1 && $countones(opened) > 1)
             fail($sformatf("switches %b opened on one clock edge ({rst, gain, sr, ss})", opened));
         last_switches = {rst, gain, sr, ss};
+    end
+
+    // Check that tr and int are never closed while az is. An asynchronous reset closes az and
+    // opens tr at once, so the checks below stand aside while rst_n is low.
+    always @(az or tr or int_)
+        if (rst_n === 1'b1) begin
+            if (az === 1'b1 && tr === 1'b1)
+                fail("tr is closed while az is closed");
+            if (az === 1'b1 && int_ === 1'b1)
+                fail("int is closed while az is closed");
+        end
+
+    // Time every edge
+    real az_opened  = 0.0;
+    real az_closed  = 0.0;
+    real tr_opened  = 0.0;
+    real tr_closed  = 0.0;
+    real int_opened = 0.0;
+    real int_closed = 0.0;
+    real cap_opened = 0.0;
+
+    always @(negedge az) az_opened = $realtime;
+    always @(posedge az) az_closed = $realtime;
+    always @(negedge tr) tr_opened = $realtime;
+    always @(posedge tr) tr_closed = $realtime;
+    always @(negedge int_) int_opened = $realtime;
+    always @(posedge int_) int_closed = $realtime;
+    always @(negedge cap) cap_opened = $realtime;
+
+    // Check each dead time against its minimum and the half clock of the phase table
+    int  dead_times       = 0;
+    real shortest_closing = 1e9;
+    real shortest_opening = 1e9;
+
+    task automatic check_dead_time(input string what, input string since, input real gap, inout real shortest);
+        dead_times++;
+        if (gap < shortest)
+            shortest = gap;
+        if (gap < DEAD_TIME_NS)
+            fail($sformatf("%s %0.1f ns after %s, under %0.0f ns", what, gap, since, DEAD_TIME_NS));
+        else if (gap < PERIOD_NS / 2 - 1.0 || gap > PERIOD_NS / 2 + 1.0)
+            fail($sformatf("%s %0.1f ns after %s, not half a clock", what, gap, since));
+    endtask
+
+    // Check the edges of the last half clock 1 ns after each clock edge, when every edge of that
+    // instant has landed
+    real checked = 0.0;
+
+    always @(clk) begin
+        #1;
+        if (rst_n === 1'b1) begin
+            if (tr_closed > checked && az === 1'b0)
+                check_dead_time("tr closed", "az opened", tr_closed - az_opened, shortest_closing);
+            if (int_closed > checked && az === 1'b0)
+                check_dead_time("int closed", "az opened", int_closed - az_opened, shortest_closing);
+            if (cap_opened > checked && az !== 1'b0)
+                fail("cap opened while az is closed");
+            else if (cap_opened > checked)
+                check_dead_time("cap opened", "az opened", cap_opened - az_opened, shortest_closing);
+            if (az_closed > checked && tr === 1'b0 && int_ === 1'b0) begin
+                check_dead_time("az closed", "tr opened", az_closed - tr_opened, shortest_opening);
+                check_dead_time("az closed", "int opened", az_closed - int_opened, shortest_opening);
+            end
+        end
+        checked = $realtime;
     end
 
     // Take the CDS output 2 us into each read
@@ -114,13 +192,14 @@ module tb_sequencer;
         cur_n_settle = next_n_settle;
     endtask
 
-    // Expected runs of one frame, {rst, gain, sr, ss, valid}
+    // Expected runs of one frame, {rst, gain, sr, ss, valid, az, tr, cap, int}, as sampled after
+    // the falling edges
     string      run_name   [5];
-    logic [4:0] run_levels [5];
+    logic [8:0] run_levels [5];
     int         run_cycles [5];
     int         runs;
 
-    task automatic add_run(input string name, input logic [4:0] levels, input int cycles);
+    task automatic add_run(input string name, input logic [8:0] levels, input int cycles);
         if (cycles == 0)
             return;
 
@@ -155,11 +234,11 @@ module tb_sequencer;
 
         g    = cur_gain_low;
         runs = 0;
-        add_run("reset",        5'b11110,            release_cycles + 4);
-        add_run("gain release", 5'b01110,            5);
-        add_run("settle",       {1'b0, g, 3'b110},   effective(cur_n_settle));
-        add_run("integrate",    {1'b0, g, 3'b010},   effective(cur_n_int));
-        add_run("read",         {1'b0, g, 3'b001},   3);
+        add_run("reset",        RESET_LEVELS,                 release_cycles + 4);
+        add_run("gain release", 9'b01110_1010,                5);
+        add_run("settle",       {1'b0, g, 3'b110, 4'b1010},   effective(cur_n_settle));
+        add_run("integrate",    {1'b0, g, 3'b010, 4'b0101},   effective(cur_n_int));
+        add_run("read",         {1'b0, g, 3'b001, 4'b0101},   3);
         slip = (release_cycles > 0) ? release_slip : 0;
         release_cycles = 0;
 
@@ -235,7 +314,11 @@ module tb_sequencer;
 `endif
     endtask
 
-    // Assert rst_n a given time into the next frame, check that every switch closes, then release it
+    // Assert rst_n a given time into the next frame, check the reset levels, then release it
+    function automatic logic [8:0] outputs();
+        return {rst, gain, sr, ss, valid, az, tr, cap, int_};
+    endfunction
+
     task automatic reset_in_frame(input string label, input int cycles_in, input real offset_ns);
         frame_label = $sformatf("rst_n asserted %0d cycles and %0.0f ns into a frame, %s",
                                 cycles_in, offset_ns, label);
@@ -244,20 +327,20 @@ module tb_sequencer;
         rst_n = 1'b0;
 
         #1;
-        if (unknown({rst, gain, sr, ss, valid}))
-            fail($sformatf("an output is unknown right after rst_n fell (%b)", {rst, gain, sr, ss, valid}));
-        else if ({rst, gain, sr, ss, valid} !== 5'b11110)
-            fail($sformatf("outputs are %b right after rst_n fell, not 11110", {rst, gain, sr, ss, valid}));
+        if (unknown(outputs()))
+            fail($sformatf("an output is unknown right after rst_n fell (%b)", outputs()));
+        else if (outputs() !== RESET_LEVELS)
+            fail($sformatf("outputs are %b right after rst_n fell, not %b", outputs(), RESET_LEVELS));
 
         // hold reset over clock edges and take the planned settings meanwhile
         for (int k = 0; k < 3; k++) begin
             next_sample();
-            if (seen !== 5'b11110)
-                fail($sformatf("outputs are %b in reset, not 11110", seen));
+            if (seen !== RESET_LEVELS)
+                fail($sformatf("outputs are %b in reset, not %b", seen, RESET_LEVELS));
         end
         apply_plan();
 
-        #250;
+        // release now, since the last sample is taken 250 ns before a rising edge
         release_reset();
     endtask
 
@@ -416,6 +499,14 @@ module tb_sequencer;
                     channel.cfb / channel.cf, 0.1);
 
         $display("  frames read: %0d", cds_reads);
+
+        // Report the dead times, which every whole frame checks five times
+        frame_label = "offset-storing switches";
+        if (dead_times < 5 * cds_reads)
+            fail($sformatf("%0d dead times checked in %0d frames, not at least %0d",
+                           dead_times, cds_reads, 5 * cds_reads));
+        $display("  dead times checked: %0d, shortest after az opens %0.1f ns, before az closes %0.1f ns",
+                 dead_times, shortest_closing, shortest_opening);
         $display("failures = %0d", failures);
         $finish;
     end

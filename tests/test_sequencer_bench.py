@@ -103,3 +103,31 @@ def test_testbench_catches_a_synchroniser_of_three_flops(tmp_path):
     count, log = run_testbench(tmp_path, sequencer)
     assert count > 0
     assert "reset lasted 7 cycles, not 6" in log
+
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("assign tr   = window && window_late;", "assign tr   = window;",
+     "tr closed 0.0 ns after az opened, under 50 ns"),
+    ("assign az   = !window && !window_late;", "assign az   = !window;",
+     "az closed 0.0 ns after tr opened, under 50 ns"),
+    ("assign int_ = window && window_late;", "assign int_ = !window;",
+     "int is closed while az is closed"),
+    ("assign int_ = window && window_late;", "assign int_ = window_late;",
+     "az closed 0.0 ns after int opened, under 50 ns"),
+    ("assign cap  = !window_late;", "assign cap  = !window;",
+     "cap opened 0.0 ns after az opened, under 50 ns"),
+])
+def test_testbench_catches_a_short_dead_time(tmp_path, old, new, message):
+    count, log = run_testbench(tmp_path, edited_sequencer(tmp_path, old, new))
+    assert count > 0
+    assert message in log
+
+def test_reset_test_counts_a_late_window_without_reset(tmp_path):
+    sequencer = edited_sequencer(tmp_path, "        if (!core_rst_n)\n            window_late <= 1'b0;\n        else\n"
+                                 "            window_late <= window;", "        window_late <= window;")
+    name, top, files, figure, marker = BENCHES[1]
+    assert run_bench(tmp_path, name, top, files, figure, marker, sequencer=sequencer) == 2
+    log = (tmp_path / "tb_reset.log").read_text()
+    assert "rst_n asserted, clock stopped: az is x" in log
+    assert "rst_n asserted, clock stopped: cap is x" in log

@@ -12,7 +12,7 @@ Channel high-gain frame for the model comparison
 Vrstn rstn_src 0 pwl(0 0 0.2u 0 0.21u {vddd})
 Rrstn rstn_src rst_n 1k
 Rgl gl_src gain_low 1k
-Xseq vseq 0 rst_n gain_low rst gain sr ss valid sequencer_bench n_int=$N_INT
+Xseq vseq 0 rst_n gain_low rst gain sr ss valid az tr cap int sequencer_bench n_int=$N_INT
 Xdet pd light 0 detector
 Xch vdd vddd 0 iref vref pd rst gain sr ss outr outs channel
 Cload_r outr 0 1p
