@@ -374,3 +374,13 @@ vdd and vss and the budget sorts OTA devices by gate net, refusing any it can't 
 already the gate of the pair cascodes, so a gate net alone no longer told a device's group. The
 budget now sorts by gate net and device kind, and the dummies have a group of their own (under
 0.002 mV).
+
+Sequencer testbench on falling-edge outputs
+-------------------------------------------
+
+The sequencer testbench sampled every output on the falling clock edge, where the new
+flip-flops of az, tr, cap and int change, so its samples were moved a quarter cycle after each
+falling edge. The first run after that move failed every frame after an rst_n in mid-frame
+(reset lasted 5 cycles, not 6). rst_n was released 250 ns after the last sample, which now fell
+on a rising edge, where the synchroniser's first flip-flop could take it one cycle early. rst_n
+is now released at the sample itself, 250 ns before the rising edge as before.
