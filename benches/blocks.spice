@@ -7,3 +7,5 @@
 .include ../cells/follower.spice
 .include ../cells/bias.spice
 .include ../cells/level_shifter.spice
+.include ../cells/amp_os.spice
+.include ../cells/cds_os.spice
