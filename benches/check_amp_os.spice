@@ -20,19 +20,19 @@ CAMP_LOAD amp_out 0 1p
 
 * Stage in its az state: az, cap and hold closed
 XAZ vdd vdd vddd 0 in_az vcm vcm_amp_az out_az vddd open vddd open vddd cds_os_drive
-VIN_AZ in_az_drive 0 0.9
+VIN_AZ in_az_drive 0 dc 0.9 ac 0
 RIN_AZ in_az_drive in_az 1k
 VINJ_AZ vcm_amp_az vcm dc 0 ac 0
 
 * Stage in its tr state: tr, int and hold closed
-* Nothing sets x at DC in this state, so 1 TOhm from out, through a level shift, holds the
-* output at vcm + shift for the operating point and leaves the loop untouched above 1 Hz.
+* Nothing sets x at DC in this state, so 10 GOhm from out, through a level shift, holds the
+* output at vcm + shift for the operating point and leaves the loop untouched above 1 kHz.
 XTR vdd vdd vddd 0 in_tr vcm vcm_amp_tr out_tr open vddd open vddd vddd cds_os_drive
-VIN_TR in_tr_drive 0 0.9
+VIN_TR in_tr_drive 0 dc 0.9 ac 0
 RIN_TR in_tr_drive in_tr 1k
 VINJ_TR vcm_amp_tr vcm dc 0 ac 0
 VSHIFT out_tr tr_level dc 0
-RDC tr_level xtr.xcds.x 1e12
+RDC tr_level xtr.xcds.x 1e10
 
 * Kit MIM units with their series resistors raised, before any analysis
 .include mim_series.spice
@@ -40,6 +40,10 @@ RDC tr_level xtr.xcds.x 1e12
 .control
 set num_threads=1
 option noinit
+
+* Give every node 10 TOhm to ground, without which the operating point fails at ff_cold. It
+* draws 0.2 pA from a node at 2.2 V, far below any current that the figures rest on.
+option rshunt=1e13
 
 * Open-loop gain from vcm - 1.0 V to vcm + 0.1 V at the output
 set gains = ( )
@@ -50,7 +54,7 @@ foreach level -1.0 -0.6 -0.2 0.1
   ac dec 10 1 10
   let gain = mag(v(amp_out)[0])
   echo "amp_out = $&op.out_level"
-  echo "gain = $&gain"
+  echo "open_loop_gain = $&gain"
   set gains = ( $gains $&gain )
   destroy all
 end
@@ -61,6 +65,17 @@ let dc_gain_high = amp_gains[3]
 echo "dc_gain_min = $&dc_gain_min"
 echo "dc_gain_low = $&dc_gain_low"
 echo "dc_gain_high = $&dc_gain_high"
+
+* Capacitance at the CTIA output in both states
+alter vin_az ac=1
+alter vin_tr ac=1
+ac lin 1 100k 100k
+let cload_az_pf = -imag(i(vin_az))/(2*pi*100k)*1e12
+let cload_tr_pf = -imag(i(vin_tr))/(2*pi*100k)*1e12
+echo "cload_az_pf = $&cload_az_pf"
+echo "cload_tr_pf = $&cload_tr_pf"
+alter vin_az ac=0
+alter vin_tr ac=0
 
 * Loop gain from the voltage at x over a drive at the non-inverting input, x = vp T/(1 + T)
 alter vinj_az ac=1
@@ -88,7 +103,7 @@ foreach shift 0 -0.8
   let loop = x_ratio/(1 - x_ratio)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
-  meas ac tr_loop_gain_db find loop_db at=1
+  meas ac tr_loop_gain_db find loop_db at=1k
   meas ac tr_ugf_hz when loop_db=0
   meas ac tr_phase_deg find loop_deg when loop_db=0
   let tr_pm_deg = 180 + tr_phase_deg

@@ -21,7 +21,9 @@ VSS ss_drive 0 pwl(0 {vddd} 40u {vddd} 40.002u 0 43u 0 43.002u {vddd})
 RSS ss_drive ss 1k
 
 * Ramp of 10 mV/us from 0.9 V, starting during the reset sample as the settle ramp does
-XRAMP vdd vdd vddd 0 in_ramp vcm vcm out_ramp az tr cap tr ss cds_os_drive
+* VOFFSET puts 24 mV in series with the amplifier's non-inverting input in a second run.
+XRAMP vdd vdd vddd 0 in_ramp vcm vcm_ramp out_ramp az tr cap tr ss cds_os_drive
+VOFFSET vcm_ramp vcm dc 0
 VIN_RAMP in_ramp_drive 0 pwl(0 0.9 18u 0.9 45u 1.17)
 RIN_RAMP in_ramp_drive in_ramp 1k
 
@@ -29,12 +31,6 @@ RIN_RAMP in_ramp_drive in_ramp 1k
 XDARK vdd vdd_dark vddd 0 in_dark vcm vcm out_dark az tr cap tr ss cds_os_drive
 VSENSE vdd vdd_dark 0
 VIN_DARK in_dark 0 0.9
-
-* The ramp again, with 24 mV in series with the amplifier's non-inverting input
-XOFFSET vdd vdd vddd 0 in_offset vcm vcm_offset out_offset az tr cap tr ss cds_os_drive
-VOFFSET vcm_offset vcm 24m
-VIN_OFFSET in_offset_drive 0 pwl(0 0.9 18u 0.9 45u 1.17)
-RIN_OFFSET in_offset_drive in_offset 1k
 
 * CTIA reset to 0.9 V, then railed high from 3 us, through the reset sample and after
 XOVER vdd vdd vddd 0 in_over vcm vcm out_over az tr cap tr ss cds_os_drive
@@ -61,7 +57,7 @@ CIN_WEAK in_weak 0 30f
 .control
 set num_threads=1
 option noinit
-save v(vdd) v(vcm) v(in_ramp) v(in_offset) v(in_dark) v(out_ramp) v(out_dark) v(out_offset) v(out_over) v(out_step) v(out_weak) i(vsense) v(xramp.az_hb) v(xramp.hold_h) v(xover.xcds.plate)
+save v(vdd) v(vcm) v(in_ramp) v(in_dark) v(out_ramp) v(out_dark) v(out_over) v(out_step) v(out_weak) i(vsense) v(xramp.az_hb) v(xramp.hold_h) v(xover.xcds.plate)
 tran 5n 45u 0 10n
 
 * Sampling instants at the shifter outputs
@@ -95,15 +91,15 @@ meas tran cds_weak find weak_cds at=$&t_read
 let pedestal_weak_source_mv = 1000*cds_weak
 echo "pedestal_weak_source_mv = $&pedestal_weak_source_mv"
 
-* Offset of 24 mV in series with vcm_amp
-let offset_cds = v(vcm) - v(out_offset)
-meas tran cds_offset find offset_cds at=$&t_read
-let offset_shift_mv = 1000*abs(cds_offset - cds_ramp)
-echo "offset_shift_mv = $&offset_shift_mv"
+meas tran out_end find v(out_ramp) at=$&t_end
+
+* Settling after the hold opens, the last time out lies 0.2 mV or more from its held level
+let read_band = (abs(v(out_ramp) - out_end) gt 0.2m) * (time gt t_hold) * (time lt t_end)
+let read_settle_ns = (maximum(read_band*time) - t_hold)*1e9
+echo "read_settle_ns = $&read_settle_ns"
 
 * Droop of the held output from 1 us into the read to its end
 meas tran out_settled find v(out_ramp) at=$&t_settled
-meas tran out_end find v(out_ramp) at=$&t_end
 let droop_mv = 1000*abs(out_end - out_settled)
 echo "droop_mv = $&droop_mv"
 
@@ -124,6 +120,14 @@ echo "overload_mv = $&overload_mv"
 meas tran isupply avg i(vsense) from=5u to=19u
 let supply_ua = 1e6*isupply
 echo "supply_ua = $&supply_ua"
+
+* Offset of 24 mV in series with vcm_amp, the same stage run again
+alter voffset dc=24m
+tran 5n 45u 0 10n
+let offset_cds = v(vcm) - v(out_ramp)
+meas tran cds_offset find offset_cds at=$&tran1.t_read
+let offset_shift_mv = 1000*abs(cds_offset - tran1.cds_ramp)
+echo "offset_shift_mv = $&offset_shift_mv"
 .endc
 
 .end

@@ -9,18 +9,23 @@
 * 2.2 V of gate drive.
 
 * hold switch, opens at the start of the read
-XMHOLD_N in hold sample vss sg13_hv_nmos w=2u l=0.45u ng=1 $ 1.2 kOhm at 0.9 V, so the CTIA's reset loop still sees Cin
-XMHOLD_P in hold_b sample vdd sg13_hv_pmos w=2u l=0.45u ng=1 $ passes a railed CTIA output
+* Its opening edge takes the signal sample, so both devices have half-size dummies on the Cin
+* side. With the cap switch, under 3 kOhm lies in series with Cin, which keeps the CTIA's
+* reset-phase margin.
+XMHOLD_N in hold sample vss sg13_hv_nmos w=2u l=0.45u ng=1 $ 1.2 kOhm at 0.9 V
+XMHOLD_P in hold_b sample vdd sg13_hv_pmos w=2u l=0.45u ng=1 $ as the nmos, for a railed CTIA output
 XMHOLD_ND sample hold_b sample vss sg13_hv_nmos w=1u l=0.45u ng=1 $ half size
 XMHOLD_PD sample hold sample vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ half size
 
 * capped path, closed with az
 * The gate swings to vclamp only, so plate can't follow the CTIA above about 1.5 to 1.8 V and
-* an overloaded frame stores a capped reset level.
+* an overloaded frame stores a capped reset level. cap_b drives no dummy: this switch opens
+* after the reset sample while int closes, so its charge lands on the CTIA output, whose loop
+* removes it before the read.
 XMCAP sample cap plate vss sg13_hv_nmos w=4u l=0.45u ng=1 $ 1.3 kOhm at 0.9 V with a 2.2 V gate
 
 * signal path, closed from just after the reset sample to the end of the read
-XMINT_N sample int plate vss sg13_hv_nmos w=2u l=0.45u ng=1
+XMINT_N sample int plate vss sg13_hv_nmos w=2u l=0.45u ng=1 $ as the hold switch
 XMINT_P sample int_b plate vdd sg13_hv_pmos w=2u l=0.45u ng=1 $ carries the level above 1.8 V that the cap switch blocks
 
 * input and feedback capacitors
@@ -33,11 +38,11 @@ XCF2 x f cap_cmim w=30.5u l=30.5u $ equal to Cin, G = 1
 * through Cf2. The charge on f does not, because tr then ties f to out.
 XMAZ_X x az_b out vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ 8.5 kOhm, its pole with Cin and Cf2 lies 40 times above the az loop's crossing
 XMAZ_XD x az x vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 $ half size
-XMAZ_F f az_b vcm vdd sg13_hv_pmos w=1u l=0.45u ng=1
+XMAZ_F f az_b vcm vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ as the x switch, no dummy
 
 * transfer switch
-XMTR_N f tr out vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMTR_P f tr_b out vdd sg13_hv_pmos w=1u l=0.45u ng=1
+XMTR_N f tr out vss sg13_hv_nmos w=1u l=0.45u ng=1 $ with the pmos under 12 kOhm from 1.2 to 2.3 V at ss_cold, a pole with Cf2 near 20 MHz
+XMTR_P f tr_b out vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ as the nmos
 
 * amplifier
 Xamp vdd vss vcm_amp x out vbp vbn amp_os

@@ -374,3 +374,38 @@ vdd and vss and the budget sorts OTA devices by gate net, refusing any it can't 
 already the gate of the pair cascodes, so a gate net alone no longer told a device's group. The
 budget now sorts by gate net and device kind, and the dummies have a group of their own (under
 0.002 mV).
+
+Overload reading of the offset-storing CDS
+------------------------------------------
+
+The first overload case of ``benches/check_cds_os.spice`` held its input at 2.6 V from the
+operating point on, and read 623 mV at tt, under the 0.7 V that row overload needs of this
+stage. The cap switch (4u/0.45u, gate at vclamp, 2.27 V at tt) is then in weak inversion for the
+whole reset phase, and the plate of Cin crept up to 2.00 V instead of stopping near 1.6 V. In the
+channel the CTIA output returns to vref in every reset, so the plate starts low and creeps only
+from the moment the CTIA rails. The case now starts at 0.9 V and rails from 3 us, 17 us before
+az opens, and reads 998 mV at tt and 850 mV at ss_cold (plate at 1.63 and 1.78 V). A CTIA that
+stays railed through a whole reset phase would still read about 0.6 V.
+
+Settling of the amplifier
+-------------------------
+
+A 0.2 V step at the stage's input settles to 0.1% in 1966 ns at tt and 2301 ns at ss_hot, most of
+it in the linear tail (tau about 250 ns at tt, Cf2 behind a feedback factor of 0.48 and 1 pF of
+column load on 13 uS). Two larger tails were tried in the same bench at tt. Three sink units
+(1.5 uA) behind the 0.875 uA folding sources took 2783 ns, because a fully steered pair starves
+its fold node and the loop waits for it to recover. Three units behind 1 uA sources (2.25 uA in
+all) took 1782 ns, which is not worth 12% more current. The tail stays at 1 uA. In a frame the
+output tracks the CTIA and moves only by its lag when the hold switch opens, so it reaches 0.1%
+of a 0.2 V signal 215 ns into the read at tt (figure read_settle_ns).
+
+Operating point of the amplifier bench
+--------------------------------------
+
+``benches/check_amp_os.spice`` lost its operating point at ff_cold, ss_cold and ss_hot: gmin
+and source stepping failed, ngspice fell back to a transient operating point with NaN on the
+amplifier's mirror node, and the AC figures came out as 3e-14 or from a railed output. The same
+amplifier converged in a smaller deck, and no node of it has a second DC state. The deck now sets
+``option rshunt=1e13``, so every node has 10 TOhm to ground, and the tr state's DC path on x
+went from 1 TOhm to 10 GOhm to stay far below that shunt. All four corners then converge without
+stepping.
