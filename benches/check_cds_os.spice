@@ -91,11 +91,12 @@ meas tran cds_weak find weak_cds at=$&t_read
 let pedestal_weak_source_mv = 1000*cds_weak
 echo "pedestal_weak_source_mv = $&pedestal_weak_source_mv"
 
+* Held level at the end of the read
 meas tran out_end find v(out_ramp) at=$&t_end
 
 * Settling after the hold opens, the last time out lies 0.2 mV or more from its held level
 let read_band = (abs(v(out_ramp) - out_end) gt 0.2m) * (time gt t_hold) * (time lt t_end)
-let read_settle_ns = (maximum(read_band*time) - t_hold)*1e9
+let read_settle_ns = (maximum(read_band*time + (1 - read_band)*t_hold) - t_hold)*1e9
 echo "read_settle_ns = $&read_settle_ns"
 
 * Droop of the held output from 1 us into the read to its end
@@ -106,7 +107,7 @@ echo "droop_mv = $&droop_mv"
 * Settling of the 0.2 V step to 0.1%, the last time out lies outside the band
 meas tran out_step_final find v(out_step) at=36u
 let outside = (abs(v(out_step) - out_step_final) gt 0.2m) * (time gt 26u) * (time lt 36u)
-let settle_ns = (maximum(outside*time) - 26u)*1e9
+let settle_ns = (maximum(outside*time + (1 - outside)*26u) - 26u)*1e9
 echo "settle_ns = $&settle_ns"
 
 * Overload
