@@ -4,7 +4,7 @@ Design review
 The plan of the channel was reviewed against the specification before design work, by working
 concrete cases through it by hand, and again after the first cut, before the cores were drawn
 (R11 to R18), and once more after sign-off, by running the channel as a designer would (R21 to
-R32). The plan beyond the specification was reviewed before its first stage, and the quieter CTIA covers R25, R27, R28 and R36 of that review. R10, R19 and R20 are the project's own, added with the parts that they guard. The table keeps each failing case, its fix and what covers it now. Figures come
+R32). The plan beyond the specification was reviewed before its first stage, and the quieter CTIA covers R25, R27, R28 and R36 of that review, and the offset-storing output stage R33, R34, R35 and R37. R10, R19 and R20 are the project's own, added with the parts that they guard. The table keeps each failing case, its fix and what covers it now. Figures come
 from ``signoff run signoff/readout.toml`` with the OTA and the T-network extracted, unless another
 run is named.
 
@@ -296,6 +296,33 @@ run is named.
      - The datasheet gives those, each figure with its run. The undrawn blocks' area is not yet
        known (the rest of the column is drawn in a later stage).
      - doc/datasheet.rst
+   * - R33
+     - The offset-storing stage holds its output only until the next reset, and a plate of Cin
+       left near the rail by a 200 pA frame could carry tens of mV into the next 20 pA frame.
+     - high
+     - hold follows ss, so Cin rejoins the CTIA at the start of every reset, while az is closed
+       and the loop is fast. The conversion that needs a longer hold samples out onto its own
+       capacitor (column ADC stage).
+     - bright_then_dark row of ``signoff run signoff/readout_os.toml`` (a 200 pA frame, then a
+       20 pA frame, against the same after a dark frame, at every corner)
+   * - R34
+     - az and tr driven from the sr shifter can't store the offset, because that shifter swings
+       only to vclamp and its outputs overlap for a few ns, so Cf2 is shorted to vcm.
+     - high
+     - az, tr and int each have a vdd shifter and PMOS or transmission-gate switches. The
+       sequencer opens az on the sr edge and closes tr half a clock later, and opens tr half a
+       clock before az closes again (dead times 500.5 to 501.8 ns at the shifter outputs at tt,
+       ss_cold and ff_cold, ``benches/sequencer_check.spice``).
+     - offset_immunity row at every corner; tr_before_az planted fault; the sequencer bench's
+       overlap and dead-time checks
+   * - R35
+     - With only az and hold, the stored reset level has no cap, so an overloaded frame stores
+       the railed level and reads near 0 mV.
+     - high
+     - Two more switches: cap (closed in az, NMOS from the vclamp shifter) and int (closed from
+       half a clock after the reset sample to the end of the read, from a vdd shifter).
+     - overload row of ``signoff run signoff/readout_os.toml``; overload case of
+       ``benches/check_cds_os.spice``
    * - R36
      - Twice the CL overfills the window: the longer settle ramp puts the 20 pA signal sample
        near 1.7 V at ss with bcs passives, and three cycles of gain release leave 7 to 13% of the
@@ -307,3 +334,12 @@ run is named.
      - frame bench's CTIA levels at the corners and crossings (doc/crossings.rst);
        ``benches/settling.spice``; frame_high_gain_us (72 us) and nint_proportional (at most
        1.48%) rows
+   * - R37
+     - The passive noise deck closes sr and ss, which on the offset-storing variant would close
+       az, so the second amplifier holds x and the CTIA's noise barely reaches out.
+     - medium
+     - That variant's signal deck opens az and closes tr, int and hold, and gives x a noiseless
+       DC path with its corner under 100 Hz. Its post script fails an operating point with az
+       closed or out away from x.
+     - signal bench of ``signoff/readout_os.toml`` at every corner; tests of
+       ``readout/signal.py`` on an az-closed case
