@@ -1,7 +1,11 @@
 // Channel model frames under the sequencer
 `timescale 1ns/1ps
 
-module tb_frame;
+// OFFSET_STORING = 1 reads the offset-storing stage (model/cds_os.sv) on the CTIA in place of the
+// two-capacitor CDS and its followers.
+module tb_frame #(
+    parameter bit OFFSET_STORING = 1'b0
+);
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
@@ -11,7 +15,7 @@ module tb_frame;
     logic rst, gain, sr, ss, valid;
     logic az, tr, cap, int_;
     real iph = 20e-12;
-    real outr, outs;
+    real outr, outs, ctia, out, vcm;
     real iph_pa = 20.0;
     integer frames = 1;
     integer value, frame;
@@ -33,15 +37,29 @@ module tb_frame;
         .int_     (int_)
     );
 
-    channel_model channel (
+    channel_model #(.PASSIVE_CDS(!OFFSET_STORING)) channel (
         .rst  (rst),
         .gain (gain),
         .sr   (sr),
         .ss   (ss),
         .iph  (iph),
         .outr (outr),
-        .outs (outs)
+        .outs (outs),
+        .ctia (ctia)
     );
+
+    if (OFFSET_STORING) begin : offset_storing
+        cds_os_model stage (
+            .az   (az),
+            .tr   (tr),
+            .cap  (cap),
+            .int_ (int_),
+            .hold (ss),
+            .ctia (ctia),
+            .out  (out),
+            .vcm  (vcm)
+        );
+    end
 
     // 1 MHz clock, first rising edge at 0.5 us as on the transistor bench
     initial begin
@@ -82,7 +100,7 @@ module tb_frame;
             $display("t_read_us = %.4f", $realtime / 1000.0);
             #2000;
             $display("frame %0d gain_low %0d n_int %0d iph_pa %g", frame, gain_low, n_int, iph_pa);
-            $display("cds_mv = %.6f", 1000.0 * (outs - outr));
+            $display("cds_mv = %.6f", 1000.0 * (OFFSET_STORING ? vcm - out : outs - outr));
         end
         $finish;
     end

@@ -19,6 +19,27 @@ MODEL_VVP = "tb_frame.vvp"
 MODEL_SOURCES = ("model/tb_frame.sv", "model/channel.sv", "rtl/sequencer.sv")
 SEQUENCER_SOURCES = ("rtl/sequencer_cosim.sv", "rtl/sequencer.sv")
 
+# Each build of the channel: its block decks, its readout include for the transistor frame and
+# what that frame reads, and what the model adds to its sources and settings
+VARIANTS = {
+    "passive": {
+        "decks": ("blocks", "switches", "cds"),
+        "channel": "readout.spice",
+        "readout": "v(outs) - v(outr)",
+        "probes": "v(outs) v(outr)",
+        "sources": (),
+        "defines": (),
+    },
+    "os": {
+        "decks": ("blocks", "switches", "cds_os"),
+        "channel": "readout_os.spice",
+        "readout": "v(vcm) - v(out)",
+        "probes": "v(vcm) v(out)",
+        "sources": ("model/cds_os.sv",),
+        "defines": ("-Ptb_frame.OFFSET_STORING=1",),
+    },
+}
+
 # Frames of the comparison: name, photocurrent in pA, n_int
 FRAMES = (("high", 20.0, 20), ("low_light", 5.0, 20), ("nint10", 20.0, 10), ("nint40", 20.0, 40))
 DARK_FRAME = ("dark", 0.0, 20)
@@ -92,9 +113,15 @@ def write_mim_series(run_dir):
     (run_dir / "mim_series.spice").write_text(text)
 
 
-def model_frame(vvp, params_file, run_dir, log_name="model.log", settings=(), quiet=False, read_time=False):
-    """CDS output of the model's last frame, mV, and with read_time the start of its read, us."""
+def model_frame(vvp, params_file, run_dir, log_name="model.log", settings=(), quiet=False, read_time=False,
+                stage_file=None):
+    """CDS output of the model's last frame, mV, and with read_time the start of its read, us.
+
+    stage_file is the offset-storing stage's parameter file, for a model built with that stage.
+    """
     command = ["vvp", "-n", vvp, f"+model_params={params_file}", *settings]
+    if stage_file is not None:
+        command.append(f"+stage_params={stage_file}")
     text = run(command, run_dir / log_name, run_dir, quiet)
     if "cds_mv" not in RunLog(text).names():
         raise BenchError(f"the model printed no CDS output, see {run_dir / log_name}")
@@ -120,8 +147,10 @@ def stop_time_us(n_int):
     return FRAME_START_US + FRAME_FIXED_CYCLES + n_int + READ_DELAY_US + END_MARGIN_US
 
 
-def compile_model(output, cwd):
-    run(["iverilog", "-g2012", "-o", output, *[ROOT / source for source in MODEL_SOURCES]],
+def compile_model(output, cwd, variant="passive"):
+    build = VARIANTS[variant]
+    sources = MODEL_SOURCES + build["sources"]
+    run(["iverilog", "-g2012", *build["defines"], "-o", output, *[ROOT / source for source in sources]],
         Path(output).with_suffix(".iverilog.log"), cwd)
 
 
@@ -132,12 +161,12 @@ def error_pct(model_mv, transistor_mv):
     return 100.0 * (model_mv - transistor_mv) / transistor_mv
 
 
-def compare(name, light_pa, n_int, run_dir, fields, params_file, temp_c):
+def compare(name, light_pa, n_int, run_dir, fields, params_file, temp_c, stage_file=None):
     """Model and transistor CDS outputs of one high-gain frame, mV."""
     suffix = "" if name == "high" else f"_{name}"
     settings = [f"+iph_pa={light_pa:g}", f"+n_int={n_int}"]
     model_mv, model_read_us = model_frame(run_dir / MODEL_VVP, params_file, run_dir, f"model{suffix}.log",
-                                          settings, read_time=True)
+                                          settings, read_time=True, stage_file=stage_file)
 
     deck = run_dir / f"frame{suffix}.sp"
     write_deck("frame.spice", deck, fields | {"LIGHT_PA": f"{light_pa:g}", "N_INT": n_int,
@@ -169,10 +198,29 @@ def print_figures(prefix, model_mv, transistor_mv, dark=False):
         print(f"{prefix}error_pct = {abs(signed):.4f}")
 
 
+def print_parameters(params):
+    """The CTIA's main parameters, and the passive CDS's where the file holds them."""
+    beta = params["cfb"] / (params["cpd"] + params["cin_high"] + params["cfb"])
+    text = (f"model bench: Cfb {params['cfb'] * 1e15:.4f} fF, Cf {params['cf'] * 1e15:.3f} fF, "
+            f"A0*beta {model_params.a0_at(params, 0.9) * beta:.1f} at 0.9 V and "
+            f"{model_params.a0_at(params, 1.5) * beta:.1f} at 1.5 V, tau "
+            f"{model_params.ctia_time_constant(params) * 1e6:.2f} us tracking")
+    if "cr" in params:
+        text += f" and {model_params.loop_time_constants(params)[1] * 1e6:.2f} us with sr open"
+    text += (f", sr kick {params['sr_kick'] * 1e3:+.3f} mV, window "
+             f"{params['window_low']:.3f} to {params['window_high']:.3f} V")
+    if "hr_max" in params:
+        text += f", hr up to {params['hr_max']:.3f} V"
+    print(text, flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m readout.model_bench")
     parser.add_argument("--dark", action="store_true", help="compare the dark frame only")
+    parser.add_argument("--variant", choices=sorted(VARIANTS), default="passive",
+                        help="os compares the offset-storing channel with its model")
     args = parser.parse_args(argv)
+    build = VARIANTS[args.variant]
 
     run_dir = Path(environment("SIGNOFF_DIR"))
     temp_c = float(environment("SIGNOFF_TEMP"))
@@ -182,42 +230,54 @@ def main(argv=None):
         "PDK_ROOT": environment("PDK_ROOT"),
         "ROOT": ROOT,
         "RUN": run_dir,
+        "CHANNEL": DECKS / build["channel"],
+        "READOUT": build["readout"],
+        "PROBES": build["probes"],
     }
 
     # Build the sequencer and the model from source
     run(["iverilog", "-g2012", "-o", run_dir / SEQUENCER_VVP, *[ROOT / s for s in SEQUENCER_SOURCES]],
         run_dir / "sequencer.iverilog.log", run_dir)
-    compile_model(run_dir / MODEL_VVP, run_dir)
+    compile_model(run_dir / MODEL_VVP, run_dir, args.variant)
     write_sequencer(run_dir)
     write_mim_series(run_dir)
 
     # Simulate the blocks at the bench's temperature
-    for deck in ("blocks", "switches"):
+    logs = []
+    for deck in build["decks"]:
         write_deck(f"{deck}.spice", run_dir / f"{deck}.sp", fields)
         text = run(["ngspice", "-b", run_dir / f"{deck}.sp"], run_dir / f"{deck}.log", run_dir)
         check_temperature(text, run_dir / f"{deck}.log", temp_c)
+        logs.append(run_dir / f"{deck}.log")
 
     # Turn them into model parameters
-    params = model_params.read_block_runs(
-        run_dir / "blocks.log", run_dir / "switches.log", run_dir / "ota_swing.txt",
-        run_dir / "follower.txt", ROOT / "cells" / "channel.spice", temp_c)
     params_file = run_dir / "model_params.txt"
-    model_params.write_parameters(params, params_file)
-    tau_tracking, tau_held, beta = model_params.loop_time_constants(params)
-    print(f"model bench: Cfb {params['cfb'] * 1e15:.4f} fF, Cf {params['cf'] * 1e15:.3f} fF, "
-          f"A0*beta {model_params.a0_at(params, 0.9) * beta:.1f} at 0.9 V and "
-          f"{model_params.a0_at(params, 1.5) * beta:.1f} at 1.5 V, tau {tau_tracking * 1e6:.2f} us tracking and "
-          f"{tau_held * 1e6:.2f} us with sr open, sr kick {params['sr_kick'] * 1e3:+.3f} mV, window "
-          f"{params['window_low']:.3f} to {params['window_high']:.3f} V, hr up to {params['hr_max']:.3f} V",
-          flush=True)
+    stage_file = None
+    if args.variant == "os":
+        params, stage = model_params.read_os_runs(logs, run_dir / "ota_swing.txt",
+                                                  ROOT / "cells" / "channel_os.spice", temp_c)
+        stage_file = run_dir / "stage_params.txt"
+        model_params.write_parameters(params, params_file, kind="ctia")
+        model_params.write_parameters(stage, stage_file, kind="stage")
+        print_parameters(params)
+        print(f"model bench: stage gain {stage['stage_gain']:.4f}, output {stage['out_low']:.3f} to "
+              f"{stage['out_high']:.3f} V about vcm {stage['vcm']:.3f} V, reset level capped at "
+              f"{stage['cap_max']:.3f} V, pedestal {stage['pedestal_1'] * 1e3:+.3f} to "
+              f"{stage[f'pedestal_{model_params.PEDESTAL_POINTS}'] * 1e3:+.3f} mV", flush=True)
+    else:
+        params = model_params.read_block_runs(logs, run_dir / "ota_swing.txt", run_dir / "follower.txt",
+                                              ROOT / "cells" / "channel.spice", temp_c)
+        model_params.write_parameters(params, params_file)
+        print_parameters(params)
 
     # Run the model, then the transistors, on each frame
     if args.dark:
-        print_figures("", *compare(*DARK_FRAME, run_dir, fields, params_file, temp_c), dark=True)
+        print_figures("", *compare(*DARK_FRAME, run_dir, fields, params_file, temp_c, stage_file), dark=True)
     else:
         for name, light_pa, n_int in FRAMES:
             prefix = "" if name == "high" else f"{name}_"
-            print_figures(prefix, *compare(name, light_pa, n_int, run_dir, fields, params_file, temp_c))
+            print_figures(prefix, *compare(name, light_pa, n_int, run_dir, fields, params_file, temp_c,
+                                           stage_file))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model bench: {usage.ru_utime + usage.ru_stime:.1f} s of CPU in the simulators", flush=True)
 

@@ -16,6 +16,10 @@ from readout.wrdata import read_vectors
 ELEMENTARY_CHARGE = 1.602176634e-19
 
 LOG_NAMES = ("cds_mv", "ts_us", "iph_pa", "idark_fa", "op_out_v", "op_in_v", "op_vref_v")
+
+# Offset-storing stage at the noise operating point: its supply, switch drives and levels
+STAGE_DRIVES = ("az", "cap", "tr", "int", "hold")
+STAGE_LOG_NAMES = ("op_vdd_v", "op_x_v", "op_vcm_v", "op_stage_v") + tuple(f"op_{name}_v" for name in STAGE_DRIVES)
 NOISE_VECTORS = ("onoise_spectrum", "inoise_spectrum")
 
 ESTIMATE_NOTE = ("note: noise figures are estimates from .noise weighted by |2 sin(pi f Ts)|^2, "
@@ -99,10 +103,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m readout.signal",
                                      description="Print the noise estimate and SNR of the signal bench.")
     parser.add_argument("directory", type=Path, help="run folder that holds run.log and noise.txt")
+    parser.add_argument("--variant", choices=("passive", "os"), default="passive",
+                        help="os also checks the offset-storing stage's operating point")
     arguments = parser.parse_args(argv)
 
     try:
-        values = read_values(arguments.directory / "run.log", LOG_NAMES)
+        if arguments.variant == "os":
+            values = read_values(arguments.directory / "run.log", LOG_NAMES + STAGE_LOG_NAMES)
+            drives = {name: values[f"op_{name}_v"] for name in STAGE_DRIVES}
+            operating_point.check_stage(values["op_vdd_v"], drives, values["op_x_v"], values["op_vcm_v"],
+                                        values["op_stage_v"])
+        else:
+            values = read_values(arguments.directory / "run.log", LOG_NAMES)
         operating_point.check(values["op_out_v"], values["op_in_v"], values["op_vref_v"])
         freq, onoise, inoise = read_noise_spectrum(arguments.directory / "noise.txt")
         figures = estimate(values, freq, onoise, inoise)

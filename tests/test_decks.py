@@ -10,17 +10,20 @@ BENCHES = ROOT / "benches"
 
 # Decks that simulate a block holding cap_cmim units, signed off or not
 MIM_DECKS = sorted(
-    path for path in [*BENCHES.glob("*.spice"), *BENCHES.glob("model/*.spice")]
+    path for path in [*BENCHES.glob("*.spice"), *BENCHES.glob("model/*.spice"), *BENCHES.glob("os/*.spice")]
     if re.search(r"(?m)^\.control", path.read_text())
-    and (re.search(r"(?im)^\s*x\S*\s.*\b(channel|tnetwork|cds|bias)\s*($|\s)", path.read_text())
-         or re.search(r"(?m)^\.include\s+column\.spice", path.read_text()))
+    and (re.search(r"(?im)^\s*x\S*\s.*\b(channel|channel_os|tnetwork|cds|cds_os|bias)\s*($|\s)", path.read_text())
+         or re.search(r"(?m)^\.include\s+(column\.spice|\$CHANNEL)", path.read_text()))
 )
 
 
 def test_the_mim_decks_are_found():
     names = {str(path.relative_to(BENCHES)) for path in MIM_DECKS}
     assert {"frame.spice", "signal.spice", "dark.spice", "gain.spice", "linearity.spice", "stability.spice",
-            "model/blocks.spice", "model/switches.spice", "model/frame.spice"} <= names
+            "model/blocks.spice", "model/switches.spice", "model/cds.spice", "model/cds_os.spice",
+            "model/frame.spice", "os/frame.spice", "os/signal.spice", "os/dark.spice", "os/gain.spice",
+            "os/linearity.spice", "os/stability.spice", "os/nint.spice", "os/offset.spice",
+            "os/bright.spice"} <= names
 
 
 @pytest.mark.parametrize("deck", MIM_DECKS, ids=lambda path: str(path.relative_to(BENCHES)))

@@ -25,7 +25,7 @@ def extract(case, tmp_path, temp_c=27.0, channel=CHANNEL):
     folder = CASES / case
     netlist = tmp_path / "channel.spice"
     netlist.write_text(channel)
-    return model_params.read_block_runs(folder / "blocks.log", folder / "switches.log",
+    return model_params.read_block_runs([folder / "blocks.log", folder / "switches.log"],
                                         folder / "ota_swing.txt", folder / "follower.txt", netlist, temp_c)
 
 

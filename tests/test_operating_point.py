@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from readout.operating_point import OperatingPointError, check
+from readout.operating_point import OperatingPointError, check, check_stage
 
 VREF = 0.9
 
@@ -47,3 +47,55 @@ def test_missing_or_non_finite_value_fails(bad):
     for values in [(bad, VREF, VREF), (1.2, bad, VREF), (1.2, VREF, bad)]:
         with pytest.raises(OperatingPointError):
             check(*values)
+
+
+# Offset-storing stage in its integrate state
+VDD = 3.3
+VCM = 2.2
+INTEGRATING = {"az": 0.0, "cap": 0.0, "tr": VDD, "int": VDD, "hold": VDD}
+
+
+def test_integrating_stage_passes():
+    print("checking a stage with az open and x 5 mV above vcm")
+    check_stage(VDD, INTEGRATING, VCM + 5e-3, VCM, VCM + 5.5e-3)
+
+
+@pytest.mark.parametrize("switch, level", [("az", VDD), ("cap", 2.2), ("tr", 0.0), ("int", 0.0), ("hold", 0.0)])
+def test_a_switch_in_the_wrong_state_fails(switch, level):
+    with pytest.raises(OperatingPointError, match=f"{switch} is not (open|closed)") as raised:
+        check_stage(VDD, INTEGRATING | {switch: level}, VCM, VCM, VCM)
+    assert "vcm" not in str(raised.value)
+
+
+def test_az_closed_fails_even_with_the_levels_right():
+    with pytest.raises(OperatingPointError, match="az is not open"):
+        check_stage(VDD, INTEGRATING | {"az": VDD}, VCM, VCM, VCM)
+
+
+@pytest.mark.parametrize("x", [VCM + 21e-3, VCM - 21e-3])
+def test_x_more_than_20_mv_from_vcm_either_side_fails(x):
+    with pytest.raises(OperatingPointError, match="x lies .* from vcm"):
+        check_stage(VDD, INTEGRATING, x, VCM, x)
+
+
+@pytest.mark.parametrize("step", [1.1e-3, -1.1e-3])
+def test_out_more_than_1_mv_from_x_fails(step):
+    with pytest.raises(OperatingPointError, match="out lies .* from x"):
+        check_stage(VDD, INTEGRATING, VCM, VCM, VCM + step)
+
+
+def test_a_railed_stage_names_every_fault():
+    with pytest.raises(OperatingPointError) as raised:
+        check_stage(VDD, INTEGRATING | {"tr": 0.0}, 1.9, VCM, 0.2)
+    message = str(raised.value)
+    assert "tr is not closed" in message and "-300 mV from vcm" in message and "from x" in message
+
+
+@pytest.mark.parametrize("bad", [None, "abc", math.nan])
+def test_a_missing_or_garbled_stage_value_fails(bad):
+    with pytest.raises(OperatingPointError):
+        check_stage(bad, INTEGRATING, VCM, VCM, VCM)
+    with pytest.raises(OperatingPointError):
+        check_stage(VDD, INTEGRATING | {"int": bad}, VCM, VCM, VCM)
+    with pytest.raises(OperatingPointError, match="no drive for hold"):
+        check_stage(VDD, {name: level for name, level in INTEGRATING.items() if name != "hold"}, VCM, VCM, VCM)

@@ -227,3 +227,30 @@ def test_dark_silent_circuit_fails_rather_than_dividing_by_zero():
     freq, onoise, inoise = spectrum()
     with pytest.raises(ReadoutError, match="photocurrent"):
         estimate(values(iph_pa=0.0, idark_fa=0.0), freq, 0 * onoise, inoise)
+
+
+# Offset-storing variant: the stage's operating point is checked as well
+def test_integrating_stage_gives_the_passive_figures(capsys):
+    assert main(["--variant", "os", str(CASES / "signal_os_good")]) == 0
+    stage = figures(capsys.readouterr().out)
+    assert main([str(CASES / "signal_good")]) == 0
+    assert stage == figures(capsys.readouterr().out)
+
+
+def test_stage_with_az_closed_fails(capsys):
+    assert main(["--variant", "os", str(CASES / "signal_os_az_closed")]) == 1
+    assert "az is not open" in capsys.readouterr().err
+
+
+def test_passive_log_lacks_the_stage_and_fails_as_offset_storing(capsys):
+    assert main(["--variant", "os", str(CASES / "signal_good")]) == 1
+    assert "is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["op_x_v", "op_hold_v", "op_vdd_v"])
+def test_missing_stage_value_fails(tmp_path, capsys, name):
+    shutil.copy(CASES / "signal_os_good" / "noise.txt", tmp_path)
+    text = (CASES / "signal_os_good" / "run.log").read_text()
+    (tmp_path / "run.log").write_text(re.sub(rf"(?m)^{name}\b.*\n", "", text))
+    assert main(["--variant", "os", str(tmp_path)]) == 1
+    assert f"{name} is missing" in capsys.readouterr().err

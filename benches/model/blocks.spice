@@ -1,4 +1,4 @@
-Channel blocks for the model parameters
+CTIA blocks for the model parameters
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -63,21 +63,6 @@ Rota_swing_in ota_swing_src ota_swing_inn 1g
 Rota_swing_fb ota_swing_inn ota_swing_out 10g
 Cota_swing ota_swing_out 0 1p
 
-* CDS load on the CTIA, both samples tracking, then with sr open
-Xcds_track cds_track_in vclamp vlow vdd vlow cds_track_hr cds_track_hs 0 cds
-Xfr_track vdd 0 cds_track_hr fr_track iref follower
-Xfs_track vdd 0 cds_track_hs fs_track iref follower
-Vcds_track_in cds_track_in 0 1.1 ac 1
-Xcds_held cds_held_in vlow vclamp vdd vlow cds_held_hr cds_held_hs 0 cds
-Xfr_held vdd 0 cds_held_hr fr_held iref follower
-Xfs_held vdd 0 cds_held_hs fs_held iref follower
-Vcds_held_in cds_held_in 0 1.1 ac 1
-
-* Follower transfer, loaded by the next stage
-Xfollow vdd 0 follow_in follow_out iref follower
-Vfollow_in follow_in 0 1.1
-Cfollow follow_out 0 1p
-
 * Kit MIM units with their series resistors raised, before any analysis
 .include $RUN/mim_series.spice
 
@@ -85,7 +70,7 @@ Cfollow follow_out 0 1p
 set num_threads=1
 let omega = 2*pi*100k
 
-* Capacitances and OTA small-signal at 100 kHz
+* T-network capacitances and OTA small-signal at 100 kHz
 ac lin 1 100k 100k
 let tn_in_ff = -imag(i(vtn_in_in))/omega*1e15
 let tn_transfer_ff = imag(i(vtn_in_out))/omega*1e15
@@ -97,18 +82,11 @@ let ota_gm_us = real(i(vota_gm_out))*1e6
 let ota_out_ff = -imag(i(vota_out_out))/omega*1e15
 let ota_in_out_ff = imag(i(vota_out_inn))/omega*1e15
 let ota_in_ff = -imag(i(vota_in_inn))/omega*1e15
-let cds_track_ff = -imag(i(vcds_track_in))/omega*1e15
-let cds_held_ff = -imag(i(vcds_held_in))/omega*1e15
 print tn_in_ff tn_transfer_ff tn_out_ff tn_low_in_ff tn_low_transfer_ff tn_low_out_ff
 print ota_gm_us ota_out_ff ota_in_out_ff ota_in_ff
-print cds_track_ff cds_held_ff
 
 * OTA output against its input, out from 0 V to the supply, for the window and A0
 dc vota_swing 0.99 0.57 -2m
 wrdata ota_swing.txt v(ota_swing_out) v(ota_swing_inn)
-
-* Follower over the CTIA output window and above it
-dc vfollow_in 0.8 3.0 10m
-wrdata follower.txt v(follow_out)
 .endc
 .end

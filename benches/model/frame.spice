@@ -2,21 +2,18 @@ Channel high-gain frame for the model comparison
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/cells/channel.spice
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/detector.spice
 .include $RUN/sequencer.spice
+.include $CHANNEL
 .option method=gear reltol=1e-4
 
-* Channel under its sequencer, as in column.spice
+* Channel under its sequencer, as in column.spice, and its readout from the include above
 Vrstn rstn_src 0 pwl(0 0 0.2u 0 0.21u {vddd})
 Rrstn rstn_src rst_n 1k
 Rgl gl_src gain_low 1k
 Xseq vseq 0 rst_n gain_low rst gain sr ss valid az tr cap int sequencer_bench n_int=$N_INT
 Xdet pd light 0 detector
-Xch vdd vddd 0 iref vref pd rst gain sr ss outr outs channel
-Cload_r outr 0 1p
-Cload_s outs 0 1p
 
 * One high-gain frame
 Vlight light 0 $LIGHT_PA
@@ -27,9 +24,9 @@ Vgl gl_src 0 0
 
 .control
 set num_threads=1
-save v(outs) v(outr) v(valid) v(xch.out)
+save $PROBES v(valid)
 tran 20n $STOP_US 0 50n uic
-let cds = v(outs) - v(outr)
+let cds = $READOUT
 meas tran t_read when v(valid)=0.5 rise=1
 let t_cds = t_read + 2u
 meas tran cds_v find cds at=$&t_cds

@@ -2,7 +2,8 @@
 #
 # Writes the signal_* folders beside this file: a synthetic spectrum (white output noise with one
 # pole at 2 MHz, and an ideal integrator on 1.915 fF as the transimpedance) and ngspice-like logs.
-# linearity_bow/run.log was typed in by hand. Run: python3 tests/cases/make_cases.py
+# The signal_os_* logs add the offset-storing stage's operating point, integrating or with az
+# closed. linearity_bow/run.log was typed in by hand. Run: python3 tests/cases/make_cases.py
 
 from pathlib import Path
 
@@ -68,3 +69,18 @@ write("signal_op_outside", run_log(out=1.6124), noise_text())
 write("signal_failed_measure", run_log(
     cds="Error: measure  cds_mv  when(WHEN) : out of interval\n meas tran cds_mv find v(xdut.outs) when v(ss)=0.6 fall=1 failed!"),
     noise_text())
+
+def stage_lines(az=1.8e-10):
+    return f"""op_vdd_v = 3.299800e+00
+op_az_v = {az:.6e}
+op_cap_v = 2.211000e-11
+op_tr_v = 3.299800e+00
+op_int_v = 3.299800e+00
+op_hold_v = 3.299800e+00
+op_x_v = 2.198900e+00
+op_vcm_v = 2.200000e+00
+op_stage_v = 2.198300e+00
+"""
+
+write("signal_os_good", run_log(extra=stage_lines()), noise_text())
+write("signal_os_az_closed", run_log(extra=stage_lines(az=3.2998)), noise_text())

@@ -4,7 +4,11 @@
 # round values, an OTA sweep whose gain is 30000 + 20000 (out - 0.8 V) from 0.5 V to 2.5 V and 100
 # outside, and a follower of gain 0.95 and offset 0.6 V that tops out at 3.1 V. The pedestal probes
 # hold sr pedestals of 3.6, 2.1, 0.7, 0 and -0.2 mV and ss pedestals of 0.3, 0.2, 0, -0.1 and
-# -0.25 mV, and the sr kick is -5.8 mV. Run: python3 tests/cases/model_cases.py
+# -0.25 mV, and the sr kick is -5.8 mV. The model_os_* folders hold the offset-storing build's
+# logs: the same CTIA, a stage load of 1.4 pF, stage pedestals of 0.4, 0.3, 0.2, 0.1 and 0 mV at
+# 0.85 to 1.6 V, a gain of 0.98, a reset level capped at 1.8 V, an output range of 0.43 to 3.17 V
+# about vcm 2.2 V, and a CTIA kick of -1 mV read 2.5 us after az opened.
+# Run: python3 tests/cases/model_cases.py
 
 from pathlib import Path
 
@@ -85,3 +89,50 @@ write("model_pedestals_reversed", switches=SWITCHES | pedestal_probes(order=rang
 write("model_pedestals_one_level", switches=SWITCHES | {"sr_level_3_v": 0.95, "sr_held_3_v": 0.9507})
 write("model_garbled", swing_text=swing().replace("e-01", "e-0l", 3))
 write("model_negative_cap", blocks=BLOCKS | {"tn_transfer_ff": -2.0, "tn_low_transfer_ff": -24.0})
+
+
+# Offset-storing build: CTIA blocks alone, the release, and the stage probes
+STAGE_PEDESTALS = ((0.85, 0.4e-3), (0.95, 0.3e-3), (1.1, 0.2e-3), (1.3, 0.1e-3), (1.6, 0.0))
+STAGE_GAIN = 0.98
+CAP_MAX = 1.8
+
+
+def stage_pedestal(level):
+    for (low, low_value), (high, high_value) in zip(STAGE_PEDESTALS, STAGE_PEDESTALS[1:]):
+        if low <= level <= high:
+            return low_value + (high_value - low_value) * (level - low) / (high - low)
+    raise ValueError(level)
+
+
+def stage_probes(order=range(5)):
+    values = {}
+    for k, index in enumerate(order, start=1):
+        level, pedestal = STAGE_PEDESTALS[index]
+        values[f"stage_level_{k}_v"] = level
+        values[f"stage_out_{k}_v"] = pedestal
+    return values
+
+
+STAGE = {
+    "stage_load_ff": 1400.0, "gain_start_v": 1.0, "gain_end_v": 1.2,
+    "gain_out_v": STAGE_GAIN * 0.2 + stage_pedestal(1.2), "out_low_v": 0.43, "out_high_v": 3.17,
+    "capped_end_v": 1.6, "capped_out_v": STAGE_GAIN * (1.6 - CAP_MAX) + stage_pedestal(1.6), "vcm_v": 2.2,
+    "kick_v": -1e-3, "kick_delay_us": 2.5,
+} | stage_probes()
+CTIA_BLOCKS = {name: value for name, value in BLOCKS.items() if not name.startswith("cds_")}
+RELEASE = {name: value for name, value in SWITCHES.items() if name.startswith("release_")}
+
+
+def write_os(folder, stage=STAGE, failed=()):
+    path = cases / folder
+    path.mkdir(exist_ok=True)
+    (path / "blocks.log").write_text(log(CTIA_BLOCKS, "CTIA blocks for the model parameters"))
+    (path / "switches.log").write_text(log(RELEASE, "CTIA switches for the model parameters"))
+    (path / "cds_os.log").write_text(log(stage, "offset-storing stage for the model parameters", failed))
+    (path / "ota_swing.txt").write_text(swing())
+
+
+write_os("model_os_good")
+write_os("model_os_reversed", stage=STAGE | stage_probes(order=range(4, -1, -1)))
+write_os("model_os_failed_measure", failed=("capped_out_v",))
+write_os("model_os_no_ramp", stage=STAGE | {"gain_end_v": 1.0})
