@@ -13,7 +13,7 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 # Post scripts and tests run on the project's own Python packages
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv rtl layout pictures frame test check design-checks crossings clean
+.PHONY: all venv rtl layout pictures frame frame-os test check design-checks crossings clean
 
 all: venv rtl layout
 
@@ -37,13 +37,18 @@ MODEL_SOURCES := model/tb_frame.sv model/channel.sv rtl/sequencer.sv
 MODEL_CORNERS := tt ss_cold ss_hot ff_cold
 MODEL_RUNS := build/model/bench
 
-.PHONY: model model-bench model-records model-params
+.PHONY: model model-bench model-bench-os model-records model-params
 
-model: build/model/tb_frame.vvp
+model: build/model/tb_frame.vvp build/model/tb_frame_os.vvp
 
 build/model/tb_frame.vvp: $(MODEL_SOURCES)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+# The same testbench on the offset-storing stage
+build/model/tb_frame_os.vvp: $(MODEL_SOURCES) model/cds_os.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Ptb_frame.OFFSET_STORING=1 -o $@ $(MODEL_SOURCES) model/cds_os.sv
 
 # Model bench at every corner, and its dark frame at 70 C, one run folder each under build/model
 model-bench: all
@@ -51,6 +56,14 @@ model-bench: all
 	  signoff sim signoff/readout.toml model --corner $$corner -j 1 --out $(MODEL_RUNS).$$corner || exit 1; \
 	  signoff sim signoff/readout.toml model_dark --corner $$corner --at temp=70 -j 1 \
 	    --out $(MODEL_RUNS)_dark.$$corner || exit 1; \
+	done
+
+# The offset-storing build's model bench at every corner, into build/model/bench_os.CORNER
+model-bench-os: all
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/readout_os.toml model --corner $$corner -j 1 --out $(MODEL_RUNS)_os.$$corner || exit 1; \
+	  signoff sim signoff/readout_os.toml model_dark --corner $$corner --at temp=70 -j 1 \
+	    --out $(MODEL_RUNS)_os_dark.$$corner || exit 1; \
 	done
 
 # Typical parameters for the logic benches, from the model bench at tt; the file is committed
@@ -104,6 +117,10 @@ pictures: layout
 # Main job: three frames under the sequencer, CDS outputs and power
 frame: all
 	signoff sim signoff/readout.toml frame --corner $(CORNER)
+
+# The same on the offset-storing build
+frame-os: all
+	signoff sim signoff/readout_os.toml frame --corner $(CORNER)
 
 # Measurement code
 test: venv

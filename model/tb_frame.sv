@@ -17,6 +17,7 @@ module tb_frame #(
     real iph = 20e-12;
     real outr, outs, ctia, out, vcm;
     real iph_pa = 20.0;
+    real release_us;
     integer frames = 1;
     integer value, frame;
 
@@ -87,10 +88,13 @@ module tb_frame #(
     end
 
     // Assert reset as an edge, which clears the synchroniser as in co-simulation, then release
-    // it at 0.2 us, so the first frame starts on the 2.5 us edge as in the transistor benches
+    // it at +release_us (0.2 us unless given), so the first frame starts 2.3 us later, on the
+    // clock edge where the transistor benches start theirs
     initial begin
+        if (!$value$plusargs("release_us=%f", release_us))
+            release_us = 0.2;
         #1 rst_n = 1'b0;
-        #204 rst_n = 1'b1;
+        #(1000.0 * release_us + 4.0) rst_n = 1'b1;
     end
 
     // Print each CDS output 2 us into its read, where the transistor benches take it

@@ -20,13 +20,16 @@ MODEL_SOURCES = ("model/tb_frame.sv", "model/channel.sv", "rtl/sequencer.sv")
 SEQUENCER_SOURCES = ("rtl/sequencer_cosim.sv", "rtl/sequencer.sv")
 
 # Each build of the channel: its block decks, its readout include for the transistor frame and
-# what that frame reads, and what the model adds to its sources and settings
+# what that frame reads, when rst_n is released, and what the model adds to its sources. The
+# offset-storing decks release rst_n 20 us later, because the stage's amplifier takes up to about
+# 11 us to come up from 0 V (benches/os/column.spice).
 VARIANTS = {
     "passive": {
         "decks": ("blocks", "switches", "cds"),
         "channel": "readout.spice",
         "readout": "v(outs) - v(outr)",
         "probes": "v(outs) v(outr)",
+        "release_us": 0.2,
         "sources": (),
         "defines": (),
     },
@@ -35,6 +38,7 @@ VARIANTS = {
         "channel": "readout_os.spice",
         "readout": "v(vcm) - v(out)",
         "probes": "v(vcm) v(out)",
+        "release_us": 20.2,
         "sources": ("model/cds_os.sv",),
         "defines": ("-Ptb_frame.OFFSET_STORING=1",),
     },
@@ -44,10 +48,11 @@ VARIANTS = {
 FRAMES = (("high", 20.0, 20), ("low_light", 5.0, 20), ("nint10", 20.0, 10), ("nint40", 20.0, 40))
 DARK_FRAME = ("dark", 0.0, 20)
 
-# Frame timing of the transistor deck, us: the first frame starts on the 2.5 us clock edge, after
-# reset, gain release and settle (4 + 5 + 40 cycles) and n_int cycles it reads 2 us into valid.
-# The margin lets a frame that starts two cycles later still finish inside the transient.
-FRAME_START_US = 2.5
+# Frame timing of the transistor deck, us: the first frame starts on the clock edge 2.3 us after
+# rst_n's release, after reset, gain release and settle (4 + 5 + 40 cycles) and n_int cycles it
+# reads 2 us into valid. The margin lets a frame that starts two cycles later still finish inside
+# the transient.
+FRAME_AFTER_RELEASE_US = 2.3
 FRAME_FIXED_CYCLES = 4 + 5 + 40
 READ_DELAY_US = 2.0
 END_MARGIN_US = 7.5
@@ -143,8 +148,8 @@ def check_temperature(text, source, temp_c):
         raise BenchError(f"{source} ran at {simulated:g} C, not at the bench's {temp_c:g} C")
 
 
-def stop_time_us(n_int):
-    return FRAME_START_US + FRAME_FIXED_CYCLES + n_int + READ_DELAY_US + END_MARGIN_US
+def stop_time_us(n_int, release_us=VARIANTS["passive"]["release_us"]):
+    return release_us + FRAME_AFTER_RELEASE_US + FRAME_FIXED_CYCLES + n_int + READ_DELAY_US + END_MARGIN_US
 
 
 def compile_model(output, cwd, variant="passive"):
@@ -161,16 +166,18 @@ def error_pct(model_mv, transistor_mv):
     return 100.0 * (model_mv - transistor_mv) / transistor_mv
 
 
-def compare(name, light_pa, n_int, run_dir, fields, params_file, temp_c, stage_file=None):
+def compare(name, light_pa, n_int, run_dir, fields, params_file, temp_c, stage_file=None, release_us=0.2):
     """Model and transistor CDS outputs of one high-gain frame, mV."""
     suffix = "" if name == "high" else f"_{name}"
-    settings = [f"+iph_pa={light_pa:g}", f"+n_int={n_int}"]
+    settings = [f"+iph_pa={light_pa:g}", f"+n_int={n_int}", f"+release_us={release_us:g}"]
     model_mv, model_read_us = model_frame(run_dir / MODEL_VVP, params_file, run_dir, f"model{suffix}.log",
                                           settings, read_time=True, stage_file=stage_file)
 
     deck = run_dir / f"frame{suffix}.sp"
     write_deck("frame.spice", deck, fields | {"LIGHT_PA": f"{light_pa:g}", "N_INT": n_int,
-                                              "STOP_US": f"{stop_time_us(n_int):g}u"})
+                                              "STOP_US": f"{stop_time_us(n_int, release_us):g}u",
+                                              "RELEASE_START": f"{release_us:g}u",
+                                              "RELEASE_STOP": f"{release_us + 0.01:g}u"})
     log = run_dir / f"frame{suffix}.log"
     text = run(["ngspice", "-b", deck], log, run_dir)
     check_temperature(text, log, temp_c)
@@ -272,12 +279,13 @@ def main(argv=None):
 
     # Run the model, then the transistors, on each frame
     if args.dark:
-        print_figures("", *compare(*DARK_FRAME, run_dir, fields, params_file, temp_c, stage_file), dark=True)
+        print_figures("", *compare(*DARK_FRAME, run_dir, fields, params_file, temp_c, stage_file,
+                                   build["release_us"]), dark=True)
     else:
         for name, light_pa, n_int in FRAMES:
             prefix = "" if name == "high" else f"{name}_"
             print_figures(prefix, *compare(name, light_pa, n_int, run_dir, fields, params_file, temp_c,
-                                           stage_file))
+                                           stage_file, build["release_us"]))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model bench: {usage.ru_utime + usage.ru_stime:.1f} s of CPU in the simulators", flush=True)
 

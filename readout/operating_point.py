@@ -8,14 +8,14 @@ OUT_MIN_V = 0.85
 OUT_MAX_V = 1.6
 IN_TOLERANCE_V = 1e-3
 
-# Offset-storing stage in its integrate state: shifter outputs as shares of vdd, x near vcm and
-# out on x through the noiseless DC path
+# Offset-storing stage in its integrate state: shifter outputs as shares of vdd, x near vcm, and
+# out near vcm too, off x by what the leakage of x drives through the noiseless DC path
 OPEN_SHARE = 0.1
 CLOSED_SHARE = 0.9
 STAGE_OPEN = ("az", "cap")
 STAGE_CLOSED = ("tr", "int", "hold")
 X_TOLERANCE_V = 20e-3
-OUT_TOLERANCE_V = 1e-3
+OUT_TOLERANCE_V = 0.1
 
 # absorbs the rounding of a value printed right at a limit
 _ROUNDING_V = 1e-9
@@ -58,7 +58,7 @@ def check(out, inp, vref):
 
 def check_stage(vdd, drives, x, vcm, out):
     """Raise unless the offset-storing stage integrates: az and cap open, tr, int and hold closed,
-    x within 20 mV of vcm and out within 1 mV of x.
+    x within 20 mV of vcm and out within 100 mV of vcm.
 
     drives maps each switch to its level shifter's output, V.
     """
@@ -85,8 +85,8 @@ def check_stage(vdd, drives, x, vcm, out):
     if abs(offset) > X_TOLERANCE_V + _ROUNDING_V:
         problems.append(f"x lies {offset * 1e3:+.3g} mV from vcm = {levels['vcm']:.6g} V, "
                         f"more than {X_TOLERANCE_V * 1e3:g} mV")
-    step = levels["out"] - levels["x"]
+    step = levels["out"] - levels["vcm"]
     if abs(step) > OUT_TOLERANCE_V + _ROUNDING_V:
-        problems.append(f"out lies {step * 1e3:+.3g} mV from x, more than {OUT_TOLERANCE_V * 1e3:g} mV")
+        problems.append(f"out lies {step * 1e3:+.3g} mV from vcm, more than {OUT_TOLERANCE_V * 1e3:g} mV")
     if problems:
         raise OperatingPointError("invalid noise operating point of the stage: " + "; ".join(problems))

@@ -194,3 +194,17 @@ def test_a_passive_parameter_file_is_refused_by_the_ctia_alone(os_vvp, tmp_path)
         model_bench.model_frame(os_vvp, tmp_path / "channel.txt", tmp_path, "passive.log",
                                 stage_file=tmp_path / "stage.txt")
     assert "unknown parameter" in (tmp_path / "passive.log").read_text()
+
+
+def test_a_later_release_moves_the_frame_and_its_stop_time(os_vvp, tmp_path):
+    assert model_bench.stop_time_us(20, 20.2) == pytest.approx(101.0)
+    good, _ = extract("model_os_good", tmp_path)
+    params = good | {name: value for name, value in IDEAL.items() if name in model_params.CTIA_PARAMETER_NAMES}
+    model_params.write_parameters(params, tmp_path / "ctia.txt", kind="ctia")
+    model_params.write_parameters(IDEAL_STAGE, tmp_path / "stage.txt", kind="stage")
+    reads = [model_bench.model_frame(os_vvp, tmp_path / "ctia.txt", tmp_path, f"release_{release}.log",
+                                     [f"+release_us={release}"], read_time=True, stage_file=tmp_path / "stage.txt")
+             for release in (0.2, 20.2)]
+    assert reads[0][1] == pytest.approx(71.5, abs=0.01)
+    assert reads[1][1] - reads[0][1] == pytest.approx(20.0, abs=0.01)
+    assert reads[1][0] == pytest.approx(reads[0][0], abs=0.01)

@@ -56,8 +56,8 @@ INTEGRATING = {"az": 0.0, "cap": 0.0, "tr": VDD, "int": VDD, "hold": VDD}
 
 
 def test_integrating_stage_passes():
-    print("checking a stage with az open and x 5 mV above vcm")
-    check_stage(VDD, INTEGRATING, VCM + 5e-3, VCM, VCM + 5.5e-3)
+    print("checking a stage with az open, x 5 mV above vcm and out 88 mV above it")
+    check_stage(VDD, INTEGRATING, VCM + 5e-3, VCM, VCM + 88e-3)
 
 
 @pytest.mark.parametrize("switch, level", [("az", VDD), ("cap", 2.2), ("tr", 0.0), ("int", 0.0), ("hold", 0.0)])
@@ -78,9 +78,9 @@ def test_x_more_than_20_mv_from_vcm_either_side_fails(x):
         check_stage(VDD, INTEGRATING, x, VCM, x)
 
 
-@pytest.mark.parametrize("step", [1.1e-3, -1.1e-3])
-def test_out_more_than_1_mv_from_x_fails(step):
-    with pytest.raises(OperatingPointError, match="out lies .* from x"):
+@pytest.mark.parametrize("step", [0.101, -0.101])
+def test_out_more_than_100_mv_from_vcm_fails(step):
+    with pytest.raises(OperatingPointError, match="out lies .* from vcm"):
         check_stage(VDD, INTEGRATING, VCM, VCM, VCM + step)
 
 
@@ -88,7 +88,7 @@ def test_a_railed_stage_names_every_fault():
     with pytest.raises(OperatingPointError) as raised:
         check_stage(VDD, INTEGRATING | {"tr": 0.0}, 1.9, VCM, 0.2)
     message = str(raised.value)
-    assert "tr is not closed" in message and "-300 mV from vcm" in message and "from x" in message
+    assert "tr is not closed" in message and "x lies -300 mV from vcm" in message and "out lies -2e+03 mV" in message
 
 
 @pytest.mark.parametrize("bad", [None, "abc", math.nan])

@@ -9,7 +9,7 @@ Channel high-gain frame for the model comparison
 .option method=gear reltol=1e-4
 
 * Channel under its sequencer, as in column.spice, and its readout from the include above
-Vrstn rstn_src 0 pwl(0 0 0.2u 0 0.21u {vddd})
+Vrstn rstn_src 0 pwl(0 0 $RELEASE_START 0 $RELEASE_STOP {vddd})
 Rrstn rstn_src rst_n 1k
 Rgl gl_src gain_low 1k
 Xseq vseq 0 rst_n gain_low rst gain sr ss valid az tr cap int sequencer_bench n_int=$N_INT

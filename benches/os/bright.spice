@@ -3,9 +3,9 @@ Offset-storing channel after a bright frame
 .include column.spice
 
 * two high-gain frames: 200 pA then 20 pA here, and dark then 20 pA on a second column
-Vlight light 0 pwl(0 200 75.5u 200 75.6u 20)
+Vlight light 0 pwl(0 200 95.5u 200 95.6u 20)
 Vgl gl_src 0 0
-Vlight_dark light_dark 0 pwl(0 0 75.5u 0 75.6u 20)
+Vlight_dark light_dark 0 pwl(0 0 95.5u 0 95.6u 20)
 
 * second column with its own bias current
 Iref_dark iref_dark 0 1u
@@ -19,7 +19,7 @@ Cload_dark out_dark 0 1p
 
 .control
 save v(out) v(out_dark) v(vcm) v(valid)
-tran 20n 146u 0 50n uic
+tran 20n 166u 0 50n uic
 let cds = v(vcm) - v(out)
 let cds_dark = v(vcm) - v(out_dark)
 meas tran t_read1 when v(valid)=0.5 rise=1

@@ -11,7 +11,7 @@ Vgl gl_src 0 0
 
 .control
 save v(out) v(vcm) v(valid)
-tran 20n 74u 0 50n uic
+tran 20n 94u 0 50n uic
 let cds = v(vcm) - v(out)
 meas tran t_read when v(valid)=0.5 rise=1
 let t_cds = t_read + 2u

@@ -3,15 +3,15 @@ Offset-storing channel frame sequence
 .include column.spice
 
 * 200 pA for a low-gain and an overloaded high-gain frame, then 20 pA
-Vlight light 0 pwl(0 200 111u 200 111.1u 20)
-Vgl gl_src 0 pwl(0 {vddd} 20u {vddd} 20.01u 0)
+Vlight light 0 pwl(0 200 131u 200 131.1u 20)
+Vgl gl_src 0 pwl(0 {vddd} 40u {vddd} 40.01u 0)
 
 * Kit MIM units with their series resistors raised, before any analysis
 .include ../mim_series.spice
 
 .control
 save v(out) v(vcm) v(valid) v(ss) v(az) v(xch.ctia) v(vdd_src) v(vddd_src) i(vdd) i(vddd)
-tran 20n 182u 0 50n uic
+tran 20n 202u 0 50n uic
 let cds = v(vcm) - v(out)
 
 * stage outputs, 2 us into each read
@@ -43,10 +43,16 @@ meas tran ctia_signal_v find v(xch.ctia) at=$&t_ss3
 * CTIA output as az opens on the overloaded frame, above the capped level that Cin stores
 meas tran ctia_overload_v find v(xch.ctia) at=$&t_az2
 
+* stage start-up from 0 V, within 10 mV of vcm
+let stage_below = v(vcm) - v(out)
+meas tran t_stage_up when stage_below=0.01 fall=1
+let stage_start_us = 1e6*t_stage_up
+print stage_start_us
+
 * supply power over the three frames
 let t_end = t_read3 + 3u
 let supply = -v(vdd_src)*i(vdd) - v(vddd_src)*i(vddd)
-meas tran supply_w avg supply from=2.5u to=$&t_end
+meas tran supply_w avg supply from=22.5u to=$&t_end
 let power_uw = 1e6*supply_w
 print power_uw
 .endc

@@ -3,7 +3,7 @@ Offset-storing channel column gain
 .include column.spice
 
 * a dark high-gain frame, then one at 20 pA
-Vlight light 0 pwl(0 0 75.5u 0 75.6u 20)
+Vlight light 0 pwl(0 0 95.5u 0 95.6u 20)
 Vgl gl_src 0 0
 
 * Kit MIM units with their series resistors raised, before any analysis
@@ -11,7 +11,7 @@ Vgl gl_src 0 0
 
 .control
 save v(out) v(vcm) v(valid)
-tran 20n 146u 0 50n uic
+tran 20n 166u 0 50n uic
 let cds = v(vcm) - v(out)
 meas tran t_read1 when v(valid)=0.5 rise=1
 meas tran t_read2 when v(valid)=0.5 rise=2

@@ -2,8 +2,8 @@ Offset-storing channel low-gain linearity
 .include supplies.spice
 .include column.spice
 
-* six low-gain frames, 36 us each from 2.5 us, the current stepped during each reset phase
-Vlight light 0 pwl(0 20 39u 20 39.1u 76 75u 76 75.1u 132 111u 132 111.1u 188 147u 188 147.1u 244 183u 244 183.1u 300)
+* six low-gain frames, 36 us each from 22.5 us, the current stepped during each reset phase
+Vlight light 0 pwl(0 20 59u 20 59.1u 76 95u 76 95.1u 132 131u 132 131.1u 188 167u 188 167.1u 244 203u 244 203.1u 300)
 Vgl gl_src 0 {vddd}
 
 * Kit MIM units with their series resistors raised, before any analysis
@@ -11,7 +11,7 @@ Vgl gl_src 0 {vddd}
 
 .control
 save v(out) v(vcm) v(valid) v(light)
-tran 20n 219u 0 50n uic
+tran 20n 239u 0 50n uic
 let cds = v(vcm) - v(out)
 
 * Stage output and photocurrent, 2 us into each read

@@ -19,7 +19,7 @@ Cload_offset out_offset 0 1p
 .control
 alter @v.xch_offset.vamp_tie[dc] = 0.024
 save v(out) v(out_offset) v(vcm) v(valid)
-tran 20n 74u 0 50n uic
+tran 20n 94u 0 50n uic
 let cds = v(vcm) - v(out)
 let cds_offset = v(vcm) - v(out_offset)
 meas tran t_read when v(valid)=0.5 rise=1

@@ -7,7 +7,7 @@ Offset-storing channel signal and noise
 
 * noise_op=1 holds the channel in high-gain integration with az open, and tr, int and hold
 * closed, for .noise
-.param noise_op=1
+.param noise_op=0
 .param iph=20
 
 * one high-gain frame at 20 pA
@@ -27,14 +27,35 @@ Rdc_t xch.ctia xch.xtnet.t {noise_op > 0.5 ? 1e12 : 1e30} noisy=0
 Rdc_x out xch.xcds.x {noise_op > 0.5 ? 1e12 : 1e30} noisy=0
 Inoise 0 pd dc 0 ac 1
 
-* start the operating point search of the integrator at its reference level
-.nodeset v(pd)=0.9 v(xch.ctia)=0.9 v(xch.xtnet.t)=0.9
-
 * Kit MIM units with their series resistors raised, before any analysis
 .include ../mim_series.spice
 
 .control
+* transient frame
+save v(out) v(vcm) v(valid) v(ss) v(az)
+tran 20n 74u 0 50n
+let cds = v(vcm) - v(out)
+meas tran t_read when v(valid)=0.5 rise=1
+meas tran t_az when v(az)=0.5 fall=1
+meas tran t_ss when v(ss)=0.5 fall=1
+let t_cds = t_read + 2u
+meas tran cds_v find cds at=$&t_cds
+let cds_mv = 1000*cds_v
+let ts_us = 1e6*(t_ss - t_az)
+print cds_mv ts_us
+
+* detector currents for the shot noise
+let iph_pa = 1e12*abs(@b.xdet.bphoto[i])
+let idark_fa = 1e15*abs(@b.xdet.bdark[i])
+print iph_pa idark_fa
+
 * operating point, checked by the post script with the switch drives of the stage
+* The passive bench's .nodeset is left out: with it, on the stage's nodes or not, every stepping
+* method failed at ss_cold and the transient fallback railed the integrator.
+alterparam noise_op=1
+reset
+* raise the MIM series resistors again, since reset restores them
+source mim_alter.cmd
 option gmin=1e-15 itl1=1000
 op
 let op_out_v = v(xch.ctia)
@@ -57,28 +78,5 @@ print op_x_v op_vcm_v op_stage_v
 noise v(vcm, out) inoise dec 20 1 1g
 setplot noise1
 wrdata noise.txt onoise_spectrum inoise_spectrum
-
-* transient frame
-alterparam noise_op=0
-reset
-* raise the MIM series resistors again, since reset restores them
-source mim_alter.cmd
-option gmin=1e-12
-save v(out) v(vcm) v(valid) v(ss) v(az)
-tran 20n 74u 0 50n
-let cds = v(vcm) - v(out)
-meas tran t_read when v(valid)=0.5 rise=1
-meas tran t_az when v(az)=0.5 fall=1
-meas tran t_ss when v(ss)=0.5 fall=1
-let t_cds = t_read + 2u
-meas tran cds_v find cds at=$&t_cds
-let cds_mv = 1000*cds_v
-let ts_us = 1e6*(t_ss - t_az)
-print cds_mv ts_us
-
-* detector currents for the shot noise
-let iph_pa = 1e12*abs(@b.xdet.bphoto[i])
-let idark_fa = 1e15*abs(@b.xdet.bdark[i])
-print iph_pa idark_fa
 .endc
 .end
