@@ -322,6 +322,197 @@ Every figure on this page holds for the conditions below, which are those of eve
      - 1 MHz
      - 1 MHz
 
+Offset-storing variant
+----------------------
+
+``cells/channel_os.spice`` keeps the CTIA, the bias and the shifters of the passive channel and
+replaces Cr, Cs and both followers with one switched-capacitor stage (``cells/cds_os.spice``)
+around a second amplifier (``cells/amp_os.spice``). Cin (1.40 pF) couples the CTIA output to the
+amplifier's inverting input x, and Cf2 (1.40 pF) closes the loop, so the gain Cin/Cf2 is 1.
+While az is closed the amplifier is a unity-gain follower, Cin stores the CTIA's reset level less
+the amplifier's offset and Cf2 stores the offset. When az opens on the reset sample and tr
+closes half a clock later, out becomes vcm - (V(t) - V(t_sr)) with no term in the offset. At the
+start of the read the hold switch disconnects Cin and out holds. The next stage reads
+vcm - out.
+
+.. code-block:: text
+
+    ctia --hold--+--cap (gate at vclamp)--+-- Cin --+-- x --(-)\
+                 +--int-------------------+         |          amp_os >--+-- out (1 pF)
+                                                    +-- Cf2 -- f  (+)/   |
+                                                    |          |   |     |
+                                                    +---az-----|---|-----+
+                                            vcm --az-----------+   |
+                                                   f --tr-- out    vcm_amp (tied to vcm)
+
+The cap switch is an NMOS driven from the vclamp shifter, so the reset level that Cin stores is
+capped near 1.6 to 1.8 V, as hr is in the passive CDS. int, a transmission gate from a vdd
+shifter, carries the signal from half a clock after the reset sample, so an overloaded frame
+reads about 1.2 V or more and never as dark. The switches on x, f, vcm and out are PMOS or
+transmission gates from vdd shifters. vcm is 2.2 V, which leaves the amplifier's PMOS cascodes
+0.5 V of headroom at vdd 3.0 V, and out runs from vcm down to about 1.2 V. The amplifier is an
+NMOS-input folded cascode of 2.0 uA, the budget of the two followers that it replaces, with an
+open-loop gain of at least 1,215 and a phase margin of 88 to 89 degrees in both the az and the
+tr states at the four corners (``signoff sim benches/design.toml check_amp_os``, schematic).
+
+Ports
+~~~~~
+
+The ports are those of the passive channel, with these changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Function
+   * - vcm
+     - input
+     - 2.2 V reference of the stage, its output level in the dark
+   * - ss
+     - input
+     - Drives the hold switch. Closed, Cin follows the CTIA. Open, out holds.
+   * - az
+     - input
+     - Auto-zero. Unity gain on the amplifier and Cf2's far plate on vcm.
+   * - tr
+     - input
+     - Cf2's far plate on out
+   * - cap
+     - input
+     - Capped input path, from the vclamp shifter, closed in auto-zero
+   * - int
+     - input
+     - Input path from half a clock after the reset sample to the end of the read
+   * - out
+     - output
+     - Stage output. The frame's output is vcm - out.
+
+sr, outr and outs are absent. The sequencer's edges for az, tr, cap and int are given in
+`Sequencer`_. The amplifier brings x and out from 0 V to vcm in up to about 11 us after power-up,
+so the first frame after power-up must be discarded. The testbenches release rst_n at 20.2 us.
+
+Results
+~~~~~~~
+
+The figures come from ``signoff run signoff/readout_os.toml`` with the OTA and the T-network
+extracted and the other blocks as schematics. Every locked row of the specification is judged
+there on vcm - out. The passive column repeats the extracted figures of ``signoff run
+signoff/readout.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - Limit
+     - Offset-storing
+     - Passive
+     - Worst corner (offset-storing)
+   * - Output, 20 pA over 20 us, high gain, under the sequencer
+     - 120 to 300 mV
+     - 186.2 to 220.4 mV (tt 201.7)
+     - 191.5 to 226.5 mV (tt 207.5)
+     - ss_hot
+   * - Overloaded high-gain frame at 200 pA
+     - at least 250 mV
+     - 1,177 to 1,963 mV
+     - 327.8 mV and more
+     - ss_cold
+   * - SNR at 20 pA (estimate)
+     - at least 15
+     - 36.1 to 37.9
+     - 37.1 to 38.7
+     - ss_hot
+   * - Read noise without shot noise (estimate)
+     - stretch: at most 5 mV rms
+     - 3.23 to 3.79 mV
+     - 3.14 to 3.69 mV
+     - ff_cold
+   * - Low-gain INL, 20 to 300 pA
+     - at most 1% FS
+     - 0.009 to 0.013% FS
+     - 0.0094% FS or less
+     - ff_cold
+   * - Dark output at 70 C
+     - at most 30 mV
+     - 0.86 to 2.00 mV
+     - 1.8 mV or less
+     - ff_cold
+   * - Reset-phase phase margin
+     - at least 60 deg
+     - 70.0 to 71.9 deg
+     - 68.3 to 69.1 deg
+     - ff_cold
+   * - Supply power at tt
+     - at most 75 uW
+     - 68.4 uW
+     - 68.1 uW
+     - tt
+   * - Output change for 24 mV in series with the amplifier's input (own row)
+     - at most 0.5 mV
+     - 0.069 to 0.079 mV
+     -
+     - ss_hot
+   * - 20 pA output after a 200 pA frame against after a dark frame (own row)
+     - at most 1 mV
+     - 0.018 to 0.050 mV
+     -
+     - ss_cold
+   * - Model against the transistors, 20 pA, signed
+     - at most 5%
+     - +0.60 to +1.00%
+     - +0.77 to +1.08%
+     - ff_cold
+
+At vdd 3.6 V the variant takes up to 76.4 uW (ff_cold), which the typical power row does not
+judge. Its phase margin is higher than the passive channel's because Cin sits in series with
+the amplifier's virtual ground, so the CTIA sees a little less load at its crossing.
+
+Offset and fixed-pattern noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the passive channel the two followers read hr and hs through different PMOS devices, so their
+threshold mismatch is part of every column's dark output. The offset-storing stage stores its
+amplifier's offset instead. Over the same 20 fixed-seed mismatch samples the spread of the dark
+output is
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, 20 mismatch samples
+     - Limit
+     - Offset-storing
+     - Passive
+   * - Sigma of the signed dark output at 70 C (own row)
+     - at most 1 mV
+     - 0.026 to 0.039 mV (ff_cold)
+     -
+   * - Sigma of the signed dark output at -20 C (own row)
+     - at most 1 mV
+     - 0.028 to 0.041 mV (ff_cold)
+     -
+   * - Largest dark output of any sample at 70 C
+     - at most 30 mV
+     - 2.08 mV (ff_cold)
+     - 4.8 mV (tt)
+   * - Largest dark output of any sample at -20 C
+     - at most 30 mV
+     - 0.77 mV (ff_cold)
+     - 4.6 mV (tt)
+   * - Gain sigma at 70 C
+     - at most 2%
+     - 0.31 to 0.33% (ss_hot)
+     - 0.42% (tt)
+
+The largest offset-storing dark output at 70 C is the stage's own charge-injection pedestal,
+which every column shares, rather than spread. The stage's amplifier stores its offset: 24 mV
+put in series with its non-inverting input moves the 20 pA output by 0.08 mV or less, and the
+planted fault that closes tr half a clock before az opens shorts Cf2 and is caught by that row.
+The passive channel has no such row, because its followers' offsets pass straight to outs - outr.
+
 Sequencer
 ---------
 
@@ -634,7 +825,7 @@ its rows with only that core extracted.
 The drawn cores take 3,631.9 um2 (OTA) and 1,491.8 um2 (T-network) by the area figures of
 those runs, 5,124 um2 together. The CDS, the followers, the bias and the level shifters are not
 drawn yet, and their MIM plates, the 1.3 pF Cl among them, add to that. The sequencer's core is
-80 x 80 um (4,022.5 um2 of cells, from the flow bench of ``signoff run signoff/readout.toml``),
+80 x 80 um (4,082.4 um2 of cells, from the flow bench of ``signoff run signoff/readout.toml``),
 and one sequencer can drive the switches of many columns.
 
 .. figure:: ota_layout.png
@@ -1065,13 +1256,13 @@ over the first clock edge. From the flow bench of ``signoff run signoff/readout.
    * - Figure
      - Value
    * - Cells, core area
-     - 255, 4,022.5 um2 in an 80 x 80 um core
+     - 263, 4,082.4 um2 in an 80 x 80 um core
    * - Setup and hold slack at the slow corner (1.08 V, 125 C), 1 MHz, 5% derate
-     - 996.90 ns and 0.292 ns
+     - 497.19 ns and 0.309 ns
    * - Setup and hold slack at the fast corner (1.32 V, -40 C), 1 MHz, 5% derate
-     - 997.44 ns and 0.111 ns
+     - 497.54 ns and 0.106 ns
    * - Setup slack on a 10 ns clock, slow and fast
-     - 6.90 ns and 7.44 ns
+     - 2.19 ns and 2.54 ns
    * - Gate-level failures, clean and split release of rst_n
      - 0
    * - Routing, DRC, antenna and limit violations

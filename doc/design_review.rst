@@ -287,7 +287,7 @@ run is named.
      - The flow printed one slack, which at 1 MHz is always the hold slack.
      - low
      - Setup and hold slack apart at each corner, and the setup slack on a 10 ns clock too.
-     - flow bench (setup 6.67 and 7.35 ns at 10 ns; hold 0.27 and 0.10 ns)
+     - flow bench (setup 2.19 and 2.54 ns at 10 ns; hold 0.31 and 0.11 ns)
    * - R32
      - A user couldn't design with the datasheet: no sequencer ports or timing, operating
        conditions, conversion gain, read noise in electrons, linear range or area, and two
@@ -339,7 +339,8 @@ run is named.
        az, so the second amplifier holds x and the CTIA's noise barely reaches out.
      - medium
      - That variant's signal deck opens az and closes tr, int and hold, and gives x a noiseless
-       DC path with its corner under 100 Hz. Its post script fails an operating point with az
-       closed or out away from x.
+       DC path with its corner under 100 Hz. Its post script fails an operating point unless az
+       and cap are open and tr, int and hold closed at their shifters, x lies within 20 mV of vcm
+       and out within 100 mV of vcm.
      - signal bench of ``signoff/readout_os.toml`` at every corner; tests of
        ``readout/signal.py`` on an az-closed case

@@ -419,3 +419,54 @@ amplifier converged in a smaller deck, and no node of it has a second DC state. 
 ``option rshunt=1e13``, so every node has 10 TOhm to ground, and the tr state's DC path on x
 went from 1 TOhm to 10 GOhm to stay far below that shunt. All four corners then converge without
 stepping.
+
+First frame of the offset-storing build at ss_hot
+-------------------------------------------------
+
+The model row at 5 pA read +6.78% at ss_hot (model 47.48 mV, transistors 44.47 mV) in the first
+run of the offset-storing decks, which started their first frame on the 2.5 us edge as the passive
+decks do. Every deck starts from 0 V with uic, and the stage's 2 uA amplifier took until about
+10 us to bring x and out up to vcm at ss_hot. Its charge through Cin moved pd while the CTIA was
+in its gain release, and the CTIA output fell from 0.90 to 0.71 V by 30 us, below the OTA's
+window, where the frame then ramped slowly. The passive channel's CTIA held 0.89 V over the
+same phases. The offset-storing decks and their model comparison now release rst_n at 20.2 us,
+so the first frame starts on the 22.5 us edge. The frame bench prints the stage's start-up (out
+within 10 mV of vcm), 6.9 to 7.5 us from 0 V, and the 5 pA row then reads +0.43% at ss_hot.
+
+Mismatch samples at ff_cold failing the first time point
+--------------------------------------------------------
+
+Sample 5 at 70 C and sample 10 at -20 C of the offset-storing gain bench at ff_cold stopped at
+ngspice's first time point ("timestep too small; initial timepoint"), with vdd stepping to 3.6 V
+at time zero. The offset-storing column now decouples vdd with 10 nF behind its 10 Ohm source,
+so vdd rises in about 0.1 us, and both samples run. A 100 ns ramp on the source did the same.
+
+Noise operating point of the offset-storing build
+-------------------------------------------------
+
+With the passive signal bench's .nodeset (pd, out and t at 0.9 V), every stepping method failed
+at ss_cold and the transient fallback railed the CTIA at 3.0 V. More nodesets on the stage's
+nodes, more iterations, other gmin values and a 100 TOhm shunt on every node each converged at
+some corners and failed at others, and a nodeset also made the frame's own operating point fail
+there. Without any nodeset, dynamic gmin stepping converges at every corner and at 70 C. At
+ss_hot the noiseless 1 TOhm path from out to x then carries the leakage of x, and out sits 45 mV
+below x, so the operating-point check holds out within 100 mV of vcm instead of 1 mV of x.
+
+Model parameters on the split block decks
+-----------------------------------------
+
+The model bench's block decks were split into the CTIA's (blocks.spice, switches.spice) and each
+output stage's (cds.spice, cds_os.spice). On the same passive channel at tt the parameters then
+moved within the simulator's tolerance: ota_in_out_ff from -0.019 to -0.014 fF (Cfb +0.25%) and
+the gain release step on t from 0.593 to 0.606 mV (the gain pedestal from -7.30 to -7.45 mV). The
+model row moved from +1.01% to +0.74%, with the transistor frame unchanged at 207.48 mV. Nothing
+was changed for it. The figures of doc/datasheet.rst come from the split decks.
+
+Amplifier written twice into the cells file
+-------------------------------------------
+
+With both cds_os and amp_os in a configuration's library, signoff writes the cds_os netlist
+together with the amp_os that it instances, and amp_os again as a cell of its own, so ngspice
+warns that amp_os is redefined and keeps the first copy. Both copies are the same schematic, so
+no figure moves. Once amp_os is drawn and extracted, the copy inside cds_os could hide the
+extracted one, so the run that draws it must check which copy ngspice keeps.

@@ -6,7 +6,8 @@ integrates its current, and a two-capacitor correlated double sampler (CDS) stor
 two instants 20 us apart. Two PMOS source followers drive the held samples to the column's next
 stage, which reads outs - outr. Every analog device is sg13_hv on 3.3 V. A SystemVerilog
 sequencer on the 1.2 V domain times reset, gain, reset sample and signal sample through four
-level shifters.
+level shifters. A second build replaces the CDS and the followers with an offset-storing stage
+that gives one output (`Offset-storing variant`, below).
 
 ```
                  +------------------ rst switch ------------------+
@@ -143,10 +144,10 @@ signal --corner tt`) and 208.132 mV with its schematic (`signoff sim signoff/tne
 The sequencer passes its self-checking Icarus bench around the channel model with no failure and
 its reset test with no unknown output. A two-flop synchroniser releases its reset, so the first
 frame starts on the third rising clock edge after rst_n rises, and a count of zero runs as one.
-Through the kit's stock OpenROAD flow (`make flow`, which runs flow/run.sh) it takes 255 cells and
-4,022.5 um2 in an 80 x 80 um core, is routed with no violation, and has a hold slack of 0.29 ns at
-the slow corner and 0.11 ns at the fast corner with a 5% derate (setup slack 6.90 and 7.44 ns on
-a 10 ns clock). The flow bench then simulates the routed netlist under the sequencer's testbench,
+Through the kit's stock OpenROAD flow (`make flow`, which runs flow/run.sh) it takes 263 cells and
+4,082.4 um2 in an 80 x 80 um core, is routed with no violation, and has a hold slack of 0.31 ns at
+the slow corner and 0.11 ns at the fast corner with a 5% derate (setup slack 2.19 and 2.54 ns on
+a 10 ns clock, where the falling-edge outputs of the offset-storing stage have half a period). The flow bench then simulates the routed netlist under the sequencer's testbench,
 with a clean reset release and with each net of the rst_n tree held over the first clock edge,
 with no failure. These figures come from `signoff run signoff/readout.toml`.
 signoff/readout.toml, signoff/ota.toml and signoff/tnetwork.toml all end SIGNOFF PASS, and
@@ -158,17 +159,53 @@ settings latched through reset (7 failures) and a sequencer without its reset sy
 gate-level failures). doc/datasheet.rst begins from the noise budget and gives every figure
 corner by corner.
 
+## Offset-storing variant
+
+`cells/channel_os.spice` is a second build of the channel. It keeps the CTIA, the bias and the
+shifters and replaces Cr, Cs and both followers with one switched-capacitor stage
+(`cells/cds_os.spice`) around a 2 uA NMOS-input folded cascode (`cells/amp_os.spice`). The stage
+stores the CTIA's reset level on Cin (1.40 pF) and its amplifier's offset on Cf2 (1.40 pF) while
+az is closed, and after the reset sample gives one output, out = vcm - (V(t) - V(t_sr)), with vcm
+at 2.2 V. The next stage reads vcm - out. The sequencer drives four more switches for it (az,
+tr, cap and int, each through its own level shifter), and the stage's hold switch follows ss.
+
+```
+ ctia --hold--+--cap (vclamp)--+-- Cin 1.40p --+-- x --(-)\
+              +--int-----------+               |          amp_os >--+-- out (1 pF)
+                                               +-- Cf2 1.40p -- f   |
+                              az: x to out, f to vcm    tr: f to out
+                              vcm_amp (+) tied to vcm
+```
+
+`signoff run signoff/readout_os.toml` judges every locked row of the specification on vcm - out,
+with the OTA and the T-network extracted, and adds rows of its own. Its figures, corner by corner
+beside the passive build's, are in doc/datasheet.rst.
+
+| Figure | Limit | Offset-storing | Passive |
+|---|---|---|---|
+| Output, 20 pA over 20 us, high gain, every corner | 120 to 300 mV | 186.2 to 220.4 mV | 191.5 to 226.5 mV |
+| Supply power at tt | at most 75 uW | 68.4 uW | 68.1 uW |
+| Read noise without shot noise (estimate) | stretch: at most 5 mV | 3.23 to 3.79 mV | 3.14 to 3.69 mV |
+| SNR at 20 pA (estimate) | at least 15 | 36.1 to 37.9 | 37.1 to 38.7 |
+| Overloaded frame at 200 pA | at least 250 mV | 1,177 mV or more | 327.8 mV or more |
+| Output change for 24 mV of amplifier offset (own row) | at most 0.5 mV | 0.079 mV or less | |
+| Sigma of the dark output over 20 mismatch samples, 70 C and -20 C (own rows) | at most 1 mV | 0.041 mV or less | |
+| Largest dark output of any mismatch sample, 70 C | at most 30 mV | 2.08 mV | 4.8 mV |
+| 20 pA after a 200 pA frame against after a dark frame (own row) | at most 1 mV | 0.050 mV or less | |
+
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make frame` | Main job: three frames under the co-simulated sequencer at tt, printing the CDS outputs and power |
+| `make frame-os` | The same on the offset-storing build |
 | `make check` | Tests: builds the venv, the sequencer and the layouts, runs pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make layout` | Draws the OTA and the T-network into build/layout/ |
 | `make pictures` | Renders the layout pictures in doc/ with KLayout's Python module |
 | `make design-checks` | Block checks at one corner (`CORNER=ss_cold` for another) |
 | `make crossings` | Every block check at the thirteen crossing corners, outside CI |
 | `make model-bench` | The model bench at each corner, into build/model/bench.CORNER |
+| `make model-bench-os` | The same on the offset-storing build, into build/model/bench_os.CORNER |
 | `make model-records` | Model records too long for CI: transfer in both gains, CDS output against n_int, and the corners (build/model/*.csv) |
 | `make model-params` | The typical model parameters that the sequencer's testbenches use (model/params_tt.txt, committed) |
 | `make convergence` | The dark and 20 pA frames with gear and trap, with the MIM series resistors at 10 Ohm and left out, outside CI |
@@ -188,13 +225,13 @@ signoff/pending lists what is still open.
 
 | Folder | Holds |
 |---|---|
-| cells/ | One block a file: ota, tnetwork, cds, follower, bias, level_shifter, and channel.spice, which connects them |
+| cells/ | One block a file: ota, tnetwork, cds, follower, bias, level_shifter, cds_os, amp_os, and channel.spice and channel_os.spice, which connect them |
 | layout/ | Magic scripts of the OTA and the T-network, and the picture script |
-| benches/ | ngspice decks, the detector model, the sequencer's co-simulation include, and the design and crossing configurations |
+| benches/ | ngspice decks (the offset-storing build's own in benches/os/), the detector model, the sequencer's co-simulation include, and the design and crossing configurations |
 | rtl/ | The sequencer, its d_cosim wrapper, its self-checking testbench and its reset test |
 | model/ | Real-number model of the channel and its frame testbench |
 | flow/ | The sequencer's OpenROAD flow configuration, constraints, run script and timing script |
 | readout/ | Measurement code: CDS noise weighting, linearity fit, operating-point check, model parameters and bench, noise budget, flow reports, plots |
 | tests/ | pytest tests, their cases, and planted faults |
-| signoff/ | readout.toml, ota.toml, tnetwork.toml, the locked limits, and pending |
+| signoff/ | readout.toml, readout_os.toml, ota.toml, tnetwork.toml, the locked limits, and pending |
 | doc/ | Datasheet, design review, design failure notes, crossing corners, plots and layout pictures |
