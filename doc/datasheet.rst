@@ -463,7 +463,7 @@ signoff/readout.toml``.
    * - Model against the transistors, 20 pA, signed
      - at most 5%
      - +0.60 to +1.00%
-     - +0.77 to +1.08%
+     - +0.58 to +0.83%
      - ff_cold
 
 At vdd 3.6 V the variant takes up to 76.4 uW (ff_cold), which the typical power row does not
@@ -482,36 +482,37 @@ output is
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure, 20 mismatch samples
+   * - Figure, 20 mismatch samples at tt
      - Limit
      - Offset-storing
      - Passive
    * - Sigma of the signed dark output at 70 C (own row)
      - at most 1 mV
-     - 0.026 to 0.039 mV (ff_cold)
+     - 0.030 mV
      -
    * - Sigma of the signed dark output at -20 C (own row)
      - at most 1 mV
-     - 0.028 to 0.041 mV (ff_cold)
+     - 0.031 mV
      -
    * - Largest dark output of any sample at 70 C
      - at most 30 mV
-     - 2.08 mV (ff_cold)
-     - 4.8 mV (tt)
+     - 1.46 mV
+     - 4.8 mV
    * - Largest dark output of any sample at -20 C
      - at most 30 mV
-     - 0.77 mV (ff_cold)
-     - 4.6 mV (tt)
+     - 0.39 mV
+     - 4.6 mV
    * - Gain sigma at 70 C
      - at most 2%
-     - 0.31 to 0.33% (ss_hot)
-     - 0.42% (tt)
+     - 0.32%
+     - 0.42%
 
-The largest offset-storing dark output at 70 C is the stage's own charge-injection pedestal,
-which every column shares, rather than spread. The stage's amplifier stores its offset: 24 mV
-put in series with its non-inverting input moves the 20 pA output by 0.08 mV or less, and the
-planted fault that closes tr half a clock before az opens shorts Cf2 and is caught by that row.
-The passive channel has no such row, because its followers' offsets pass straight to outs - outr.
+The mismatch rows run at tt, as in the passive configuration. The largest offset-storing dark
+output at 70 C is mostly the stage's own charge-injection pedestal, which every column shares.
+The stage's amplifier stores its offset, so 24 mV put in series with its non-inverting input
+moves the 20 pA output by 0.08 mV or less. The planted fault that closes tr half a clock before
+az opens shorts Cf2 to vcm and moves the output by 23.9 to 26.6 mV, so that row catches it. The
+passive channel has no such row, because its followers' offsets pass straight to outs - outr.
 
 Sequencer
 ---------
@@ -905,17 +906,17 @@ with the MIM series resistors at 10 Ohm (see `Accurate transients`_).
    * - Model row (at most 5%, or 1 mV in the dark), model minus transistors
      - tt, ss_cold, ss_hot, ff_cold
    * - 20 pA, high gain (the specification's row)
-     - +1.01%, +0.77%, +0.93%, +1.08%
+     - +0.74%, +0.58%, +0.68%, +0.83%
    * - 5 pA, high gain
-     - +1.50%, +0.91%, +1.26%, +1.92%
+     - +1.13%, +0.70%, +1.03%, +1.63%
    * - 20 pA, n_int 10
-     - +0.93%, +0.65%, +0.78%, +1.12%
+     - +0.65%, +0.45%, +0.54%, +0.86%
    * - 20 pA, n_int 40
-     - +1.01%, +0.78%, +1.00%, +1.02%
+     - +0.75%, +0.59%, +0.74%, +0.78%
    * - Dark, high gain, at 70 C
-     - +0.34, +0.20, +0.20, +0.47 mV
+     - +0.26, +0.21, +0.21, +0.46 mV
 
-The model reads about 1% high at 20 pA at every corner. In millivolts the error grows with the
+The model reads 0.6 to 0.8% high at 20 pA at every corner. In millivolts the error grows with the
 integrated charge, so it is a gain error whose cause has not been found (doc/failures.rst). Its
 pedestals are tables over five levels, its A0 a table over the output level, and it carries the
 sr kick. The dark row at ss_cold runs at 70 C, where that corner is ss_hot, so the two read the
@@ -934,22 +935,22 @@ same.
      - tt
      - 229.5
      - 207.5
-     - 209.6
+     - 209.0
    * -
      - ss_cold
      - 210.3
      - 191.5
-     - 192.9
+     - 192.5
    * -
      - ss_hot
      - 210.3
      - 191.9
-     - 193.6
+     - 193.1
    * -
      - ff_cold
      - 253.1
      - 226.5
-     - 228.9
+     - 228.3
    * - CDS output, 20 pA, high gain, signal testbench (at least 120 mV)
      - tt
      - 229.5
@@ -1327,9 +1328,9 @@ falls when sr takes Cr off the load, and the ramp recovers that part of its lag 
 integration, which adds a nearly fixed share of a microsecond to every frame, so a short
 integration reads slightly high. The transistors show the same, and the nint_proportional row of
 the sign-off run gives 0.89 to 1.48% (extracted, largest at ff_cold). The model rows compare model
-and transistors at n_int 10 and 40 directly (+0.65 to +1.12% and +0.78 to +1.02%, signed, model
+and transistors at n_int 10 and 40 directly (+0.45 to +0.86% and +0.59 to +0.78%, signed, model
 minus transistors).
 
-Over the corners the model's high-gain output at 20 pA on the present core is 192.9 to 228.9 mV
+Over the corners the model's high-gain output at 20 pA on the present core is 192.5 to 228.3 mV
 (model column of the results above). It follows Cfb, which the model bench takes as 2.12 fF at
 ss_cold with wcs passives and 1.79 fF at ff_cold with bcs.

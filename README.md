@@ -93,11 +93,11 @@ not re-run since).
 
 | Figure | Limit | Schematic | Extracted | Model | Nearest limit |
 |---|---|---|---|---|---|
-| CDS output, 20 pA over 20 us, high gain, under the sequencer, tt | 120 to 300 mV | 229.5 mV | 207.5 mV | 209.6 mV | tt |
-| The same at every corner | 120 to 300 mV | 210.3 to 253.1 mV | 191.5 to 226.5 mV | 192.9 to 228.9 mV | ss_cold |
-| Model against its bench's own transistor frame, signed, 20 pA | at most 5% | | | +0.77 to +1.08% | ff_cold |
-| The same at 5 pA, at n_int 10 and 40 (own rows) | at most 5% | | | +0.65 to +1.92% | ff_cold, 5 pA |
-| Model dark output at 70 C against the transistors (own row) | at most 1 mV | | | +0.20 to +0.47 mV | ff_cold |
+| CDS output, 20 pA over 20 us, high gain, under the sequencer, tt | 120 to 300 mV | 229.5 mV | 207.5 mV | 209.0 mV | tt |
+| The same at every corner | 120 to 300 mV | 210.3 to 253.1 mV | 191.5 to 226.5 mV | 192.5 to 228.3 mV | ss_cold |
+| Model against its bench's own transistor frame, signed, 20 pA | at most 5% | | | +0.58 to +0.83% | ff_cold |
+| The same at 5 pA, at n_int 10 and 40 (own rows) | at most 5% | | | +0.45 to +1.63% | ff_cold, 5 pA |
+| Model dark output at 70 C against the transistors (own row) | at most 1 mV | | | +0.21 to +0.46 mV | ff_cold |
 | CDS output, 20 pA, high gain (signal bench) | at least 120 mV | 210.2 to 253.1 mV | 191.4 to 226.5 mV | | ss_cold |
 | SNR at 20 pA (estimate) | at least 15 (stretch 22) | 37.8 to 39.4 | 37.1 to 38.7 | | ss_hot |
 | Read noise without shot noise (estimate) | stretch: at most 5 mV rms (goal 4 mV) | 3.31 to 3.94 mV | 3.14 to 3.69 mV | | ff_cold |
@@ -150,12 +150,14 @@ the slow corner and 0.11 ns at the fast corner with a 5% derate (setup slack 2.1
 a 10 ns clock, where the falling-edge outputs of the offset-storing stage have half a period). The flow bench then simulates the routed netlist under the sequencer's testbench,
 with a clean reset release and with each net of the rst_n tree held over the first clock edge,
 with no failure. These figures come from `signoff run signoff/readout.toml`.
-signoff/readout.toml, signoff/ota.toml and signoff/tnetwork.toml all end SIGNOFF PASS, and
-`.ci/run` took 7 min 24 s on a clean clone on 8 cores. Five planted faults are caught in those runs
-(faults of readout.toml and tnetwork.toml): the long reset switch (phase margin 39.6 degrees at
+signoff/readout.toml, signoff/readout_os.toml, signoff/ota.toml and signoff/tnetwork.toml all
+end SIGNOFF PASS, and `.ci/run` took 18 min 12 s on a clean clone on 8 cores. Six planted faults
+are caught in those runs (faults of readout.toml, readout_os.toml and tnetwork.toml): tr closing
+half a clock before az opens on the offset-storing build (output moved 23.9 to 26.6 mV by 24 mV
+of amplifier offset), the long reset switch (phase margin 39.6 degrees at
 ss_hot), a C2 unit moved beside Cf in the layout (0.535 fF from in to out), a CDS sample capacitor
 drawn with its sides ten times too long (high-gain CDS output 81.8 mV at ss_hot), sequencer
-settings latched through reset (7 failures) and a sequencer without its reset synchroniser (597
+settings latched through reset (7 failures) and a sequencer without its reset synchroniser (608
 gate-level failures). doc/datasheet.rst begins from the noise budget and gives every figure
 corner by corner.
 
@@ -189,8 +191,8 @@ beside the passive build's, are in doc/datasheet.rst.
 | SNR at 20 pA (estimate) | at least 15 | 36.1 to 37.9 | 37.1 to 38.7 |
 | Overloaded frame at 200 pA | at least 250 mV | 1,177 mV or more | 327.8 mV or more |
 | Output change for 24 mV of amplifier offset (own row) | at most 0.5 mV | 0.079 mV or less | |
-| Sigma of the dark output over 20 mismatch samples, 70 C and -20 C (own rows) | at most 1 mV | 0.041 mV or less | |
-| Largest dark output of any mismatch sample, 70 C | at most 30 mV | 2.08 mV | 4.8 mV |
+| Sigma of the dark output over 20 mismatch samples at tt, 70 C and -20 C (own rows) | at most 1 mV | 0.030 and 0.031 mV | |
+| Largest dark output of any mismatch sample at tt, 70 C | at most 30 mV | 1.46 mV | 4.8 mV |
 | 20 pA after a 200 pA frame against after a dark frame (own row) | at most 1 mV | 0.050 mV or less | |
 
 ## Use
