@@ -346,11 +346,13 @@ vcm - out.
                                                    f --tr-- out    vcm_amp (tied to vcm)
 
 The cap switch is an NMOS driven from the vclamp shifter, so the reset level that Cin stores is
-capped near 1.6 to 1.8 V, as hr is in the passive CDS. int, a transmission gate from a vdd
+capped at 1.71 to 1.91 V over the four corners (model bench), as hr is in the passive CDS. int, a transmission gate from a vdd
 shifter, carries the signal from half a clock after the reset sample, so an overloaded frame
-reads about 1.2 V or more and never as dark. The switches on x, f, vcm and out are PMOS or
+reads 1.18 V or more (overload row) and never as dark. The switches on x, f, vcm and out are PMOS or
 transmission gates from vdd shifters. vcm is 2.2 V, which leaves the amplifier's PMOS cascodes
-0.5 V of headroom at vdd 3.0 V, and out runs from vcm down to about 1.2 V. The amplifier is an
+0.5 V of headroom at vdd 3.0 V. out can fall from vcm to within 0.05 V of ground (model bench,
+an input step larger than the stage can follow), and an overloaded frame takes it to 0.24 to
+1.02 V. The amplifier is an
 NMOS-input folded cascode of 2.0 uA, the budget of the two followers that it replaces, with an
 open-loop gain of at least 1,215 and a phase margin of 88 to 89 degrees in both the az and the
 tr states at the four corners (``signoff sim benches/design.toml check_amp_os``, schematic).
@@ -390,8 +392,10 @@ The ports are those of the passive channel, with these changes.
      - Stage output. The frame's output is vcm - out.
 
 sr, outr and outs are absent. The sequencer's edges for az, tr, cap and int are given in
-`Sequencer`_. The amplifier brings x and out from 0 V to vcm in up to about 11 us after power-up,
-so the first frame after power-up must be discarded. The testbenches release rst_n at 20.2 us.
+`Sequencer`_. After power-up the amplifier brings out from 0 V to within 10 mV of vcm in 6.1 to
+7.5 us (stage_start_us of the frame testbench at the four corners), and a frame whose reset
+overlaps that loses its level, so the first frame after power-up must be discarded. The
+testbenches release rst_n at 20.2 us, and their first frame starts on the 22.5 us edge.
 
 Results
 ~~~~~~~
@@ -470,6 +474,33 @@ At vdd 3.6 V the variant takes up to 76.4 uW (ff_cold), which the typical power 
 judge. Its phase margin is higher than the passive channel's because Cin sits in series with
 the amplifier's virtual ground, so the CTIA sees a little less load at its crossing.
 
+Model rows of the variant, model minus transistors, at tt, ss_cold, ss_hot and ff_cold, from
+``signoff sim signoff/readout_os.toml model model_dark --corner tt,ss_cold,ss_hot,ff_cold -j 2``,
+run after the stage probe of the output range was widened (it first stepped the input by 1.8 V,
+which the stage follows, so the model's lower end of out read 0.42 to 0.44 V and now reads 0.01
+to 0.04 V). The rows moved by 0.02% or less, and the overload case is the only one that reaches
+that end. The model is
+``model/cds_os.sv`` (gain G, output range, capped reset level and a pedestal table over five
+levels) on the CTIA of ``model/channel.sv`` without its passive CDS, so with no sr load step, and
+the stage's kick on the CTIA at its az and tr edges is applied at the sr edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Model row (at most 5%, or 1 mV in the dark)
+     - tt, ss_cold, ss_hot, ff_cold
+   * - 20 pA, high gain (the specification's row)
+     - +0.83%, +0.60%, +0.81%, +1.00%
+   * - 5 pA, high gain
+     - +0.23%, +0.33%, +0.43%, +0.01%
+   * - 20 pA, n_int 10
+     - -0.01%, -0.32%, -0.08%, +0.25%
+   * - 20 pA, n_int 40
+     - +1.07%, +0.88%, +1.15%, +1.13%
+   * - Dark, high gain, at 70 C
+     - -0.24, -0.14, -0.14, -0.40 mV
+
 Offset and fixed-pattern noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -489,11 +520,11 @@ output is
    * - Sigma of the signed dark output at 70 C (own row)
      - at most 1 mV
      - 0.030 mV
-     -
+     - 2.58 mV
    * - Sigma of the signed dark output at -20 C (own row)
      - at most 1 mV
      - 0.031 mV
-     -
+     - 2.56 mV
    * - Largest dark output of any sample at 70 C
      - at most 30 mV
      - 1.46 mV
@@ -507,7 +538,13 @@ output is
      - 0.32%
      - 0.42%
 
-The mismatch rows run at tt, as in the passive configuration. The largest offset-storing dark
+The passive sigmas come from ``signoff sim signoff/readout.toml gain --corner tt`` (OTA and
+T-network extracted), whose signed dark output gives them. The largest passive dark output of
+that run is 5.54 mV at 70 C and 6.71 mV at -20 C, above the 4.8 and 4.6 mV of the earlier
+sign-off run in the table, and the two were not compared further. The mismatch rows run at tt, as
+in the passive configuration. ``signoff sim signoff/readout_os.toml gain --corner
+ss_cold,ss_hot,ff_cold`` runs them at the other corners as well, where the sigma stays at or
+under 0.039 mV at 70 C and 0.041 mV at -20 C (ff_cold). The largest offset-storing dark
 output at 70 C is mostly the stage's own charge-injection pedestal, which every column shares.
 The stage's amplifier stores its offset, so 24 mV put in series with its non-inverting input
 moves the 20 pA output by 0.08 mV or less. The planted fault that closes tr half a clock before

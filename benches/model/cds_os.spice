@@ -75,8 +75,9 @@ Xped_5 vdd vddd 0 vcm_src az_a tr_a cap_a int_a hold_a ped_5 ped_5_in ped_5_out 
 Vgain gain_level 0 pwl(0 0.84 {t_read} 1.24)
 Xgain vdd vddd 0 vcm_src az_a tr_a cap_a int_a hold_a gain_level gain_in gain_out gain_vcm stage_probe
 
-* Output range: the input steps 1.8 V up and 1.0 V down after the reset sample
-Vup up_level 0 pwl(0 0.9 9u 0.9 9.01u 2.7)
+* Output range: the input steps 2.3 V up and 1.0 V down after the reset sample, each more than
+* the stage can follow
+Vup up_level 0 pwl(0 0.6 9u 0.6 9.01u 2.9)
 Xup vdd vddd 0 vcm_src az_a tr_a cap_a int_a hold_a up_level up_in up_out up_vcm stage_probe
 Vdown down_level 0 pwl(0 1.6 9u 1.6 9.01u 0.6)
 Xdown vdd vddd 0 vcm_src az_a tr_a cap_a int_a hold_a down_level down_in down_out down_vcm stage_probe
