@@ -391,6 +391,10 @@ The ports are those of the passive channel, with these changes.
      - output
      - Stage output. The frame's output is vcm - out.
 
+Inside channel_os the amplifier's non-inverting input (vcm_amp of cds_os) is tied to vcm by a
+0 V source, Vamp_tie, which is a wire in the channel. The offset testbench sets it to 24 mV in a
+second column to put an offset in series with that input.
+
 sr, outr and outs are absent. The sequencer's edges for az, tr, cap and int are given in
 `Sequencer`_. After power-up the amplifier brings out from 0 V to within 10 mV of vcm in 6.1 to
 7.5 us (stage_start_us of the frame testbench at the four corners), and a frame whose reset
@@ -528,20 +532,19 @@ output is
    * - Largest dark output of any sample at 70 C
      - at most 30 mV
      - 1.46 mV
-     - 4.8 mV
+     - 5.54 mV
    * - Largest dark output of any sample at -20 C
      - at most 30 mV
      - 0.39 mV
-     - 4.6 mV
+     - 6.71 mV
    * - Gain sigma at 70 C
      - at most 2%
      - 0.32%
-     - 0.42%
+     - 0.32%
 
-The passive sigmas come from ``signoff sim signoff/readout.toml gain --corner tt`` (OTA and
-T-network extracted), whose signed dark output gives them. The largest passive dark output of
-that run is 5.54 mV at 70 C and 6.71 mV at -20 C, above the 4.8 and 4.6 mV of the earlier
-sign-off run in the table, and the two were not compared further. The mismatch rows run at tt, as
+Both columns come from the signoff runs of readout_os.toml and readout.toml (OTA and T-network
+extracted). The passive sigmas are taken from the signed dark output (dark_v) that the passive
+gain testbench prints for each sample of that run. The mismatch rows run at tt, as
 in the passive configuration. ``signoff sim signoff/readout_os.toml gain --corner
 ss_cold,ss_hot,ff_cold`` runs them at the other corners as well, where the sigma stays at or
 under 0.039 mV at 70 C and 0.041 mV at -20 C (ff_cold). The largest offset-storing dark
@@ -931,7 +934,11 @@ The extracted figures come from the last sign-off run, ``signoff run signoff/rea
 blocks as schematics. signoff labels these rows "on the schematic" because those other blocks are
 schematics. The schematic figures come from ``signoff sim signoff/readout.toml frame signal
 linearity dark gain stability nint --schematic -j 2 --out build/schematic_run``, with every block
-as its schematic. SNR and read noise are estimates. The model column is the channel model under
+as its schematic, run before the sequencer gained its four outputs for the offset-storing
+stage. That change left every typical figure as it was but moved the extracted mismatch samples
+(worst dark 4.8 to 5.5 mV at 70 C, 4.6 to 6.7 mV at -20 C), likely through new mismatch draws
+for the column deck's four added buffers, which was not checked. The schematic mismatch figures
+were not re-run. SNR and read noise are estimates. The model column is the channel model under
 the real sequencer, with its parameters taken from block simulations of the extracted cores at
 that corner, from the model and model_dark benches of the same sign-off run. Every transient runs
 with the MIM series resistors at 10 Ohm (see `Accurate transients`_).
@@ -1141,17 +1148,17 @@ same.
    * - Gain sigma/mean, 20 mismatch samples at 70 C (at most 2%)
      - tt
      - 0.30%
-     - 0.42%
+     - 0.32%
      -
    * - Dark output under mismatch, worst of 20 samples at 70 C, mV (at most 30)
      - tt
      - 6.9
-     - 4.8
+     - 5.5
      -
    * - Dark output under mismatch, worst of 20 samples at -20 C, mV (own row, at most 30)
      - tt
      - 5.5
-     - 4.6
+     - 6.7
      -
    * - Reset-phase phase margin, deg (at least 60)
      - tt

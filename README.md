@@ -106,15 +106,22 @@ not re-run since).
 | Low-gain INL, 20 to 300 pA | at most 1% FS | 0.010% FS | 0.0094% FS | | ff_cold |
 | Dark CDS output at 70 C | at most 30 mV | 2.2 mV | 1.8 mV | | ff_cold |
 | Dark CDS output at -20 C (own row) | at most 5 mV | 0.89 mV | 1.09 mV | | ss_cold |
-| Gain sigma, 20 mismatch samples at 70 C | at most 2% | 0.30% | 0.42% | | tt |
-| Dark output under mismatch at 70 C, every sample | at most 30 mV | 6.9 mV | 4.8 mV | | tt |
-| Dark output under mismatch at -20 C, every sample (own row) | at most 30 mV | 5.5 mV | 4.6 mV | | tt |
+| Gain sigma, 20 mismatch samples at 70 C | at most 2% | 0.30% | 0.32% | | tt |
+| Dark output under mismatch at 70 C, every sample | at most 30 mV | 6.9 mV | 5.5 mV | | tt |
+| Dark output under mismatch at -20 C, every sample (own row) | at most 30 mV | 5.5 mV | 6.7 mV | | tt |
 | Reset-phase phase margin | at least 60 deg | 68.3 to 69.2 deg | 68.3 to 69.1 deg | | ff_cold |
 | Supply power | at most 75 uW | 68.1 uW | 68.1 uW | | tt |
 | Overloaded high-gain frame at 200 pA | at least 250 mV | 326.9 mV | 327.8 mV | | ss_cold |
 | Held reset sample change over 20 us | at most 1 mV | 0.001 mV | 0.001 mV | | ff_cold at 70 C |
 | 20 pA output against n_int 10 and 40, per cycle (own row) | at most 2% | 0.84 to 1.40% | 0.89 to 1.48% | | ff_cold |
 | High-gain frame at the default counts (own row) | at most 90 us | 72 us | 72 us | | tt |
+
+The three mismatch rows moved when the sequencer gained its four outputs for the
+offset-storing stage: the typical dark outputs are unchanged, but the extracted worst samples went
+from 4.8 to 5.5 mV at 70 C and from 4.6 to 6.7 mV at -20 C, and the gain sigma from 0.42 to
+0.32%. The column deck gained four logic buffers then, which likely changed the fixed-seed
+mismatch draws; this was not checked further. The schematic mismatch figures come from the
+schematic run before that change and were not re-run.
 
 signoff/readout.toml also sets two goals of its own, which `signoff run` judges beside the rows:
 the read noise at most 4.0 mV at every corner (3.69 mV at ff_cold) and the supply power at most
@@ -192,7 +199,7 @@ beside the passive build's, are in doc/datasheet.rst.
 | Overloaded frame at 200 pA | at least 250 mV | 1,177 mV or more | 327.8 mV or more |
 | Output change for 24 mV of amplifier offset (own row) | at most 0.5 mV | 0.079 mV or less | |
 | Sigma of the dark output over 20 mismatch samples at tt, 70 C and -20 C (own rows) | at most 1 mV | 0.030 and 0.031 mV | |
-| Largest dark output of any mismatch sample at tt, 70 C | at most 30 mV | 1.46 mV | 4.8 mV |
+| Largest dark output of any mismatch sample at tt, 70 C | at most 30 mV | 1.46 mV | 5.5 mV |
 | 20 pA after a 200 pA frame against after a dark frame (own row) | at most 1 mV | 0.050 mV or less | |
 
 ## Use
