@@ -1,0 +1,2 @@
+* File with no subcircuit
+Cload out 0 1p

@@ -14,3 +14,7 @@ worst corners. The mim_series listings and read-backs and the wrdata tables were
 in the formats of ngspice's `listing expand`, `print` and `wrdata`. The decks in mim_series_decks
 and convergence/run are run by the tests, and convergence/run/mim_listing.txt is the listing that
 ngspice wrote from that run.sp.
+
+The netlists in cell_sources were written by hand: one cell with an element of each ideal kind,
+one whose comments, continuation lines and names only look like such elements, and a file with no
+subcircuit.
