@@ -13,11 +13,8 @@ Cjoin_in pd vss 1f
 Cjoin_out ctia vss 1f
 Cjoin_in_out pd ctia 0.005f
 
-* offset-storing CDS
-* The amplifier's non-inverting input is tied to vcm by a source of 0 V, which a bench can
-* alter to put an offset in series with it.
-Xcds vdd vss ctia az_h az_hb tr_h tr_hb cap_h cap_hb int_h int_hb hold_h hold_hb vcm vcm_amp out iref vbn cds_os
-Vamp_tie vcm_amp vcm dc 0
+* offset-storing CDS, amplifier's non-inverting input on vcm
+Xcds vdd vss ctia az_h az_hb tr_h tr_hb cap_h cap_hb int_h int_hb hold_h hold_hb vcm vcm out iref vbn cds_os
 
 * switch drives
 * The cap shifter runs from vclamp, so the stored reset level is capped as hr is in the passive CDS.

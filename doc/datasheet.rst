@@ -343,7 +343,7 @@ vcm - out.
                                                     |          |   |     |
                                                     +---az-----|---|-----+
                                             vcm --az-----------+   |
-                                                   f --tr-- out    vcm_amp (tied to vcm)
+                                                   f --tr-- out    vcm
 
 The cap switch is an NMOS driven from the vclamp shifter, so the reset level that Cin stores is
 capped at 1.71 to 1.91 V over the four corners (model bench), as hr is in the passive CDS. int, a transmission gate from a vdd
@@ -391,9 +391,9 @@ The ports are those of the passive channel, with these changes.
      - output
      - Stage output. The frame's output is vcm - out.
 
-Inside channel_os the amplifier's non-inverting input (vcm_amp of cds_os) is tied to vcm by a
-0 V source, Vamp_tie, which is a wire in the channel. The offset testbench sets it to 24 mV in a
-second column to put an offset in series with that input.
+Inside channel_os the amplifier's non-inverting input (vcm_amp of cds_os) is wired to vcm. The
+offset testbench inserts its own 24 mV source in series with that input, in a testbench copy of
+the channel that forms its second column.
 
 sr, outr and outs are absent. The sequencer's edges for az, tr, cap and int are given in
 `Sequencer`_. After power-up the amplifier brings out from 0 V to within 10 mV of vcm in 6.1 to

@@ -4,7 +4,7 @@ Design review
 The plan of the channel was reviewed against the specification before design work, by working
 concrete cases through it by hand, and again after the first cut, before the cores were drawn
 (R11 to R18), and once more after sign-off, by running the channel as a designer would (R21 to
-R32). The plan beyond the specification was reviewed before its first stage, and the quieter CTIA covers R25, R27, R28 and R36 of that review, and the offset-storing output stage R33, R34, R35 and R37. R10, R19 and R20 are the project's own, added with the parts that they guard. The table keeps each failing case, its fix and what covers it now. Figures come
+R32). The plan beyond the specification was reviewed before its first stage, and the quieter CTIA covers R25, R27, R28 and R36 of that review, and the offset-storing output stage R33, R34, R35 and R37. R10, R19, R20 and R38 are the project's own, added with the parts that they guard. The table keeps each failing case, its fix and what covers it now. Figures come
 from ``signoff run signoff/readout.toml`` with the OTA and the T-network extracted, unless another
 run is named.
 
@@ -344,3 +344,9 @@ run is named.
        and out within 100 mV of vcm.
      - signal bench of ``signoff/readout_os.toml`` at every corner; tests of
        ``readout/signal.py`` on an az-closed case
+   * - R38
+     - An ideal 0 V source in channel_os between its stage amplifier's input and vcm.
+     - low
+     - The input is wired to vcm. The offset testbench's second column carries its own 24 mV
+       source.
+     - ``tests/test_cell_sources.py``; offset_immunity row

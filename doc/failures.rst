@@ -470,3 +470,17 @@ together with the amp_os that it instances, and amp_os again as a cell of its ow
 warns that amp_os is redefined and keeps the first copy. Both copies are the same schematic, so
 no figure moves. Once amp_os is drawn and extracted, the copy inside cds_os could hide the
 extracted one, so the run that draws it must check which copy ngspice keeps.
+
+Ideal source inside the offset-storing channel
+----------------------------------------------
+
+channel_os tied its stage amplifier's non-inverting input to vcm through a 0 V source, which the
+offset testbench altered to 24 mV in a second column. At 0 V it moved no figure, but the shipped
+netlist held an element that the requirements rule out and that no layout could match in LVS.
+signoff judges ideal elements only in drawn cells, so no check saw it. The input is now wired to
+vcm inside channel_os, and the offset testbench instances its own copy of the channel
+(benches/os/channel_os_offset.spice) with a 24 mV source in series with that input.
+tests/test_cell_sources.py fails on any source, controlled source, behavioural or XSPICE element
+in cells/, and tests/test_decks.py keeps the copy equal to the cell but for its source. The
+offset bench at tt reads 0.0755 mV, against 0.0754 mV with the old tie (``signoff sim
+signoff/readout_os.toml offset --corner tt``, OTA and T-network extracted).

@@ -43,3 +43,24 @@ def test_every_reset_is_followed_by_the_alter_again(deck):
         if line.lower() == "reset":
             assert index + 1 < len(code) and code[index + 1] == "source mim_alter.cmd", \
                 f"{deck.name}: reset restores the kit's 55 mOhm, so source mim_alter.cmd must follow it"
+
+
+def subcircuit_body(path):
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    code = [line.split() for line in lines if line and not line.startswith("*")]
+    start = next(index for index, words in enumerate(code) if words[0].lower() == ".subckt")
+    end = next(index for index, words in enumerate(code) if words[0].lower() == ".ends")
+    return code[start:end + 1]
+
+
+def test_the_offset_column_is_the_cell_with_one_source_added():
+    cell = subcircuit_body(ROOT / "cells" / "channel_os.spice")
+    bench = subcircuit_body(BENCHES / "os" / "channel_os_offset.spice")
+    sources = [words for words in bench if words[0][0].upper() == "V"]
+    assert sources == [["Voffset", "vcm_amp", "vcm", "dc", "24m"]]
+
+    # Tie the offset node back to vcm and name the copy as the cell
+    restored = [["vcm" if word == "vcm_amp" else word for word in words]
+                for words in bench if words not in sources]
+    restored[0][1] = restored[-1][1] = "channel_os"
+    assert restored == cell

@@ -1,23 +1,23 @@
 Offset-storing channel against an amplifier offset
 .include supplies.spice
 .include column.spice
+.include channel_os_offset.spice
 
 * one high-gain frame at 20 pA on two columns
 Vlight light 0 20
 Vgl gl_src 0 0
 
-* second column with its own bias current, its stage amplifier offset by 24 mV below
+* second column with its own bias current, its stage amplifier offset by 24 mV
 Iref_offset iref_offset 0 1u
 Rref_out_offset iref_offset 0 100meg
 Xdet_offset pd_offset light 0 detector
-Xch_offset vdd vddd 0 iref_offset vref vcm pd_offset rst gain ss az tr cap int out_offset channel_os
+Xch_offset vdd vddd 0 iref_offset vref vcm pd_offset rst gain ss az tr cap int out_offset channel_os_offset
 Cload_offset out_offset 0 1p
 
 * Kit MIM units with their series resistors raised, before any analysis
 .include ../mim_series.spice
 
 .control
-alter @v.xch_offset.vamp_tie[dc] = 0.024
 save v(out) v(out_offset) v(vcm) v(valid)
 tran 20n 94u 0 50n uic
 let cds = v(vcm) - v(out)

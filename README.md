@@ -183,8 +183,11 @@ tr, cap and int, each through its own level shifter), and the stage's hold switc
               +--int-----------+               |          amp_os >--+-- out (1 pF)
                                                +-- Cf2 1.40p -- f   |
                               az: x to out, f to vcm    tr: f to out
-                              vcm_amp (+) tied to vcm
+                              vcm_amp (+) wired to vcm
 ```
+
+The offset testbench inserts its own 24 mV source in series with vcm_amp, in a testbench copy of
+the channel.
 
 `signoff run signoff/readout_os.toml` judges every locked row of the specification on vcm - out,
 with the OTA and the T-network extracted, and adds rows of its own. Its figures, corner by corner
